@@ -1,0 +1,41 @@
+# imacol build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all logic tables generated sim test signoff clean
+
+all: logic tables sim
+
+logic: build/ctrl.spice
+
+build/ctrl.spice: rtl/imacol_ctrl.sv rtl/ctrl.ys rtl/spice_ports.py
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -s rtl/ctrl.ys
+	$(PYTHON) rtl/spice_ports.py build/ctrl.json build/ctrl.spice
+
+tables: build/tables/nfet_01v8_tt.csv
+
+build/tables/nfet_01v8_tt.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py --corner tt --out build/tables
+
+# Regenerate the typed-out netlists and stimuli
+generated:
+	$(PYTHON) spice/make_imacol.py
+	$(PYTHON) benches/make_stimulus.py
+	$(PYTHON) benches/make_margin.py
+
+# Run the whole column at the typical corner
+sim: logic
+	$(SIGNOFF) sim signoff/imacol.toml counts --corner tt --at rows=16 --out build/signoff-sim
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	$(SIGNOFF) run signoff/imacol.toml
+
+clean:
+	rm -rf build

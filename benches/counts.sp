@@ -1,0 +1,21 @@
+* imacol counts: writes, every count, zero-weight rows active, read-back
+
+.include rig.sp
+.include counts_stimulus.sp
+.param rows=16
+
+.save v(clk) v(valid) v(fsync) v(count0) v(count1) v(count2) v(count3) v(count4)
+.save v(xdut.bl) v(xdut.blr) v(xdut.top) v(xdut.vfull) v(xdut.vwl) v(xdut.cmp_clk)
+vstop stop_time 0 {stop}
+rstop stop_time 0 1meg
+
+.control
+set wr_vecnames
+set wr_singlescale
+let stop = @vstop[dc]
+tran 0.1n $&stop
+wrdata counts.dat v(clk) v(valid) v(fsync) v(count0) v(count1) v(count2) v(count3) v(count4) v(xdut.bl) v(xdut.blr) v(xdut.top) v(xdut.vfull) v(xdut.vwl) v(xdut.cmp_clk)
+rusage totcputime
+.endc
+
+.end

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# Count figures from the whole-column run
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+HERE = Path(__file__).parent
+
+
+def final_levels(log, prefix):
+    text = Path(log).read_text(errors="replace")
+    found = {int(number): float(value) for number, value in re.findall(rf"(?m)^{prefix}(\d+)\s*=\s*(\S+)", text)}
+    if sorted(found) != list(range(16)):
+        raise measure.MeasureError(f"{log} holds {len(found)} of the 16 {prefix} storage levels")
+    return [found[row] for row in range(16)]
+
+
+def frames_in_step(time, fsync, edges, vdd):
+    """Every host frame must start where the stimulus put its inputs, or the pattern means nothing."""
+    falls = measure.crossings(time, fsync, vdd / 2, False)
+    for edge in edges:
+        if not falls.size or np.min(np.abs(falls - edge)) > 1.5e-9:
+            raise measure.MeasureError(f"no frame starts at {edge * 1e9:.2f} ns: the stimulus is out of step with fsync")
+
+
+def figures(folder, rows, vdd):
+    expected = json.loads((HERE / "stimulus_expected.json").read_text())["counts"][str(rows)]
+    table = measure.read_table(Path(folder) / "counts.dat")
+    time = measure.column(table, "time")
+    frames_in_step(time, measure.column(table, "v(fsync)"), [edge * 1e-9 for edge in expected["frame_edges_ns"]], vdd)
+
+    bits = [measure.column(table, f"v(count{bit})") for bit in range(5)]
+    _, codes = measure.conversions(time, measure.column(table, "v(valid)"), bits, vdd)
+    print(f"codes {codes}", file=sys.stderr)
+    print(f"true  {expected['codes']}", file=sys.stderr)
+
+    replica = measure.column(table, "v(xdut.blr)")
+    strobe = measure.column(table, "v(xdut.cmp_clk)")
+    edges = measure.crossings(time, strobe, vdd / 2, True)
+    if not edges.size:
+        raise measure.MeasureError("the comparator was never strobed")
+    span = vdd - measure.sample(time, replica, edges - 20e-12)
+    count_volts = float(np.median(span)) / rows
+    margin = measure.decision_margin(time, strobe, measure.column(table, "v(xdut.top)"), measure.column(table, "v(xdut.bl)"), count_volts, vdd)
+
+    rail = measure.column(table, "v(xdut.vwl)")
+    settled = float(np.median(rail[time > 20e-9]))
+    levels = final_levels(Path(folder) / "run.log", "qm") + final_levels(Path(folder) / "run.log", "qr")
+    weights = expected["weights"] + [1] * 16
+    return {
+        "count_error": measure.count_error(codes, expected["codes"]),
+        "nonmonotonic": measure.nonmonotonic(codes, expected["codes"]),
+        "flipped_cells": measure.flipped_cells(levels, weights, vdd),
+        "decision_margin_count": margin,
+        "conversions": len(codes),
+        "swing_mv": float(np.median(span)) * 1e3,
+        "vwl_mv": settled * 1e3,
+        "vwl_lift_mv": (float(np.max(rail[time > 20e-9])) - settled) * 1e3,
+    }
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        rows = int(float(os.environ.get("SIGNOFF_ROWS", "16")))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        if rows not in (8, 16):
+            raise measure.MeasureError(f"rows is {rows}, not 8 or 16")
+        for name, value in figures(folder, rows, vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,20 @@
+* imacol wake from power-down with the weights retained
+
+.include rig.sp
+.include wake_stimulus.sp
+.param rows=16
+
+.save v(clk) v(en) v(valid) v(fsync) v(count0) v(count1) v(count2) v(count3) v(count4) v(xdut.vwl) v(xdut.vfull)
+vstop stop_time 0 {stop}
+rstop stop_time 0 1meg
+
+.control
+set wr_vecnames
+set wr_singlescale
+let stop = @vstop[dc]
+tran 0.1n $&stop
+wrdata wake.dat v(clk) v(valid) v(fsync) v(count0) v(count1) v(count2) v(count3) v(count4) v(xdut.vwl) v(xdut.vfull)
+rusage totcputime
+.endc
+
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before and alongside the first circuit. Each case below is one that
+held for the plan as written. The "Covered by" column names the bench or row that shows the fix, and says so
+where the part that covers it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A standard ``pfet_01v8`` wordline pull-up has a threshold above the 0.7 to 0.8 V rail, so at sf, 1.62 V,
+       -20 C a wordline takes tens of ns to rise and each row follows its own driver's threshold.
+     - blocking
+     - ``pfet_01v8_lvt`` pull-up, sized for 0.3 ns at ss and sf.
+     - row ``wordline_rise`` (bench ``wl_edge`` at ss and sf); ``counts`` at every corner
+   * - 2
+     - A diode-fed ``vwl`` node cannot supply 32 wordlines a frame, and a write that pulls the rail to ``vdd``
+       overdrives the next conversion.
+     - blocking
+     - NMOS source follower from ``vdd`` referenced to a replica stack through a matched level shift, 1 pF on
+       the rail; writes use a separate ``vdd`` pull-up in each driver.
+     - ``wake`` from a rail at zero; ``counts`` with a write followed by a full-count conversion; row ``rail_wake``
+   * - 3
+     - A ``pfet_01v8`` mirror puts the follower's diode node 0.55 V from its output: 15 mV of offset, and the
+       pair leaves saturation inside the window.
+     - blocking
+     - Long-channel ``pfet_01v8_lvt`` mirror.
+     - row ``follower_offset`` (bench ``follower_dc``); ``follower_loop``
+   * - 4
+     - A binary search moves DAC plates both ways, and with the next bit set late the follower has 2.25 ns to
+       settle 46 fC.
+     - blocking
+     - The decision drives its own bit and the next bit is set as soon as the comparator resolves, which
+       leaves about 3.5 ns.
+     - row ``dac_settling`` (bench ``dac_settle`` at ss, 45 % clock); ``counts`` decision margin
+   * - 5
+     - About 40 flops on the free-running clock cost 370 uW before the clock tree.
+     - blocking
+     - Twelve flops on the free clock, the rest behind clock gates that open once a frame.
+     - ``power`` in both ranges
+   * - 6
+     - A latch clock gate or any flop on the free clock draws 3 to 5 uA at ff, 1.98 V, 85 C in power-down.
+     - blocking
+     - One OR2 at the pin parks the inner clock high; the logic sits in reset behind a two-stage synchroniser.
+     - ``standby`` with the clock running; ``wake``
+   * - 7
+     - A transmission gate cannot pass ``vfull`` near 1.1 V, and a standard PMOS ends in weak inversion at ss.
+     - serious
+     - ``pfet_01v8_lvt`` switches to ``vfull``.
+     - ``counts`` at ss and sf at both ends of the swing
+   * - 8
+     - Replica cells keep their power-up state until written, which scales every count.
+     - serious
+     - After reset the logic writes 1 into all 16 replica rows before the first conversion; every write
+       refreshes its replica row.
+     - ``counts`` starts with every replica cell holding 0
+   * - 9
+     - Too many whole-circuit runs for a 30 minute CI, and one weight pattern cannot reach every count.
+     - serious
+     - About 40 frames a range: all-ones weights for every count, then rows rewritten to zero.
+     - CPU time of each bench, recorded in the README
+   * - 10
+     - The kit's ``sf`` and ``fs`` sections are the reverse of their header's names.
+     - minor
+     - Corners named by section.
+     - the locked corners
+   * - 11
+     - A write drives the wordline to ``vdd`` while the ``vwl`` pull-up's n-well sits on the rail, so its drain
+       junction charges the rail, and a wake writes 16 rows at once one cycle before the first conversion.
+     - serious
+     - The ``vwl`` pull-up's n-well is on ``vdd`` and its gate is held at ``vdd`` whenever the row is not read,
+       so neither the junction nor the channel reaches the rail.
+     - row ``rail_during_writes`` (``counts.vwl_lift_mv``)
+   * - 12
+     - When ``en`` falls the logic stopped at the edge that registers the last count, so a burst of N
+       conversions returned N-1.
+     - serious
+     - The logic enters power-down one full cycle after that edge and starts no wordline pulse in it.
+     - row ``last_count`` (``wake.last_count_error``)
+   * - 13
+     - The power rows simulate the synthesised netlist, without the clock buffers that the place-and-route flow
+       adds.
+     - serious
+     - Not built yet: the routed netlist comes with the logic flow. The OR2 at the clock pin is instantiated by
+       hand so that no buffer is placed ahead of it.
+     - listed in ``signoff/pending`` until the flow is built
+   * - 14
+     - The host could not tell where a frame starts, so writes at two-cycle intervals would land on every
+       fourth row.
+     - serious
+     - A write fills one eight-cycle frame and gives no ``valid``; the ``fsync`` output is high in the cycle
+       before each frame's first edge.
+     - ``counts`` and ``wake`` fail when ``fsync`` is out of step with the frames the stimulus assumed; the
+       logic bench is not built yet
+   * - 15
+     - The wake row could pass on a count that is right by chance (all products on, or 0).
+     - serious
+     - ``wake`` runs mixed weights with a different mid-scale count in every frame, takes the first conversion
+       after which every count is right, and fails if any storage node changed.
+     - row ``enable_time``
+   * - 16
+     - The next trial's DAC bit moved on the strobe edge, while the comparator was still deciding.
+     - serious
+     - The SAR register is clocked by the comparator's ready output, which rises only after the decision has
+       settled.
+     - ``counts`` decision margin and the count rows

@@ -1,0 +1,53 @@
+# Generated netlists and stimuli match their generators
+
+import filecmp
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run(script, *arguments):
+    subprocess.run([sys.executable, str(ROOT / script), *map(str, arguments)], check=True, capture_output=True)
+
+
+def test_stimulus_files_are_current(tmp_path):
+    run("benches/make_stimulus.py", "--out", tmp_path)
+    for name in ("counts_stimulus.sp", "wake_stimulus.sp", "power_stimulus.sp", "standby_stimulus.sp", "stimulus_expected.json"):
+        assert filecmp.cmp(tmp_path / name, ROOT / "benches" / name, shallow=False), name
+
+
+def test_margin_deck_is_current(tmp_path):
+    run("benches/make_margin.py", "--out", tmp_path / "margin.sp")
+    assert filecmp.cmp(tmp_path / "margin.sp", ROOT / "benches/margin.sp", shallow=False)
+
+
+def test_top_level_is_current():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import make_imacol
+    import column
+    assert make_imacol.netlist() == (ROOT / "spice/imacol.sp").read_text()
+    assert column.netlist() == (ROOT / "spice/column.sp").read_text()
+
+
+def test_expected_counts_follow_the_written_weights():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import make_stimulus
+    host, _ = make_stimulus.counts(16)
+    assert host.codes == list(range(17)) + [14, 0, 1, 0]
+    assert host.weights == [0 if row in (5, 10) else 1 for row in range(16)]
+    host, _ = make_stimulus.counts(8)
+    assert host.codes == list(range(9)) + [6, 6, 0, 1, 0]
+    # rows 8 to 15 keep their power-up weights in the 8-row run
+    assert host.weights[8:] == [row % 2 for row in range(8, 16)]
+
+
+def test_wake_counts_differ_from_frame_to_frame():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import make_stimulus
+    for rows, expected in ((16, [6, 4, 7, 3, 9, 5, 8]), (8, [4, 2, 3, 1, 5, 2, 4])):
+        host, _ = make_stimulus.wake(rows)
+        assert host.codes == expected
+        assert all(first != second for first, second in zip(host.codes, host.codes[1:]))
+        assert host.wake_time > host.sleep_edge + 50e-9

@@ -1,0 +1,200 @@
+# Bench measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+CASES = Path(__file__).parent / "cases"
+
+
+def pulse_train(starts, width, stop, step=10e-12, high=VDD):
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = high
+    return time, wave
+
+
+# wrdata tables
+
+def test_table_reads_names_and_columns():
+    table = measure.read_table(CASES / "wrdata_good.txt")
+    assert list(table) == ["time", "v(bl)", "v(valid)"]
+    assert table["v(bl)"][2] == pytest.approx(1.70)
+
+
+def test_table_missing_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "no_such_table.txt")
+
+
+def test_table_garbled_line_fails():
+    with pytest.raises(measure.MeasureError, match="not numeric"):
+        measure.read_table(CASES / "wrdata_garbled.txt")
+
+
+def test_table_short_row_fails():
+    with pytest.raises(measure.MeasureError, match="values for"):
+        measure.read_table(CASES / "wrdata_short_row.txt")
+
+
+def test_missing_column_fails():
+    table = measure.read_table(CASES / "wrdata_good.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.column(table, "v(top)")
+
+
+# edges
+
+def test_crossings_tell_rising_from_falling():
+    time, wave = pulse_train([1e-9], 2e-9, 5e-9)
+    assert measure.crossings(time, wave, VDD / 2, True) == pytest.approx([1e-9], abs=20e-12)
+    assert measure.crossings(time, wave, VDD / 2, False) == pytest.approx([3e-9], abs=20e-12)
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample([0, 1e-9], [0, 1], 2e-9)
+
+
+# conversions
+
+def test_conversions_read_codes_lsb_first():
+    time, valid = pulse_train([10e-9, 50e-9], 5e-9, 80e-9)
+    bit0 = np.where(time < 40e-9, VDD, 0.0)
+    bit1 = np.zeros_like(time)
+    bit2 = np.where(time >= 40e-9, VDD, 0.0)
+    _, codes = measure.conversions(time, valid, [bit0, bit1, bit2], VDD)
+    assert codes == [1, 4]
+
+
+def test_conversion_with_bit_between_levels_fails():
+    time, valid = pulse_train([10e-9], 5e-9, 40e-9)
+    with pytest.raises(measure.MeasureError, match="between levels"):
+        measure.conversions(time, valid, [np.full_like(time, VDD / 2)], VDD)
+
+
+def test_count_error_known_answer():
+    assert measure.count_error([0, 1, 2, 4], [0, 1, 2, 3]) == 1
+    expected = np.arange(17)
+    assert measure.count_error(2 * expected, expected) == 16
+
+
+def test_count_error_takes_the_worst_in_either_order():
+    assert measure.count_error([1, 0], [0, 2]) == 2
+    assert measure.count_error([0, 1], [2, 0]) == 2
+
+
+def test_count_error_needs_every_conversion():
+    with pytest.raises(measure.MeasureError):
+        measure.count_error([1, 2], [1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.count_error([], [])
+
+
+def test_nonmonotonic_counts_pairs():
+    assert measure.nonmonotonic([0, 1, 2, 3], [0, 1, 2, 3]) == 0
+    assert measure.nonmonotonic([0, 2, 1, 3], [0, 1, 2, 3]) == 1
+    assert measure.nonmonotonic([3, 2, 1, 0], [0, 1, 2, 3]) == 6
+    # equal true counts with different codes are errors, not order faults
+    assert measure.nonmonotonic([5, 6], [5, 5]) == 0
+
+
+def test_flipped_cells():
+    levels = [0.05, 1.75, 0.1, 1.7]
+    assert measure.flipped_cells(levels, [1, 0, 1, 0], VDD) == 0
+    assert measure.flipped_cells(levels, [0, 1, 1, 0], VDD) == 2
+    assert measure.flipped_cells([0.9], [1], VDD) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.flipped_cells(levels, [1, 0], VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.flipped_cells([float("nan")], [1], VDD)
+
+
+def test_decision_margin_in_counts():
+    time, strobe = pulse_train([5e-9, 10e-9], 2e-9, 15e-9)
+    top = np.full_like(time, 1.5)
+    bitline = np.where(time < 8e-9, 1.53, 1.49)
+    assert measure.decision_margin(time, strobe, top, bitline, 0.03, VDD) == pytest.approx(1 / 3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_margin(time, np.zeros_like(time), top, bitline, 0.03, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_margin(time, strobe, top, bitline, -0.03, VDD)
+
+
+# loop-gain read margin
+
+def inverter(vin, threshold, low=0.0):
+    return np.where(vin < threshold, VDD, low)
+
+
+VIN = np.linspace(0, VDD, 3601)
+
+
+def test_noise_margin_of_ideal_inverters():
+    left, right = inverter(VIN, 0.6), inverter(VIN, 1.0)
+    assert measure.noise_margin(VIN, left, right) == pytest.approx(1.0, abs=2e-3)
+    assert measure.noise_margin(VIN, right, left) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_cell_margin_is_the_weaker_state_in_either_order():
+    left, right = inverter(VIN, 0.6), inverter(VIN, 1.0)
+    assert measure.cell_margin(VIN, left, right) == pytest.approx(0.6, abs=2e-3)
+    assert measure.cell_margin(VIN, right, left) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_read_disturb_lowers_the_margin():
+    left, right = inverter(VIN, 0.6, low=0.3), inverter(VIN, 1.0)
+    assert measure.noise_margin(VIN, left, right) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_state_that_cannot_hold_is_negative():
+    left = np.full_like(VIN, 1.2)
+    right = inverter(VIN, 1.0)
+    assert measure.noise_margin(VIN, left, right) < 0
+
+
+def test_noise_margin_rejects_bad_curves():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_margin(VIN[:5], VIN[:5], VIN[:5])
+    broken = inverter(VIN, 0.9)
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.noise_margin(VIN, broken, inverter(VIN, 0.9))
+
+
+# statistics
+
+def test_mean_minus_four_sigma():
+    values = [1.0, 2.0, 3.0]
+    assert measure.mean_minus_sigma(values) == pytest.approx(2.0 - 4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_minus_sigma([1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.mean_minus_sigma([1.0, float("nan")])
+
+
+def test_anderson_darling_known_value():
+    # worked by hand from the A2 sum for -1, 0, 1 with the sample standard deviation
+    assert measure.anderson_darling([-1.0, 0.0, 1.0]) == pytest.approx(0.28423, abs=5e-5)
+    assert measure.anderson_darling([1.0, -1.0, 0.0]) == pytest.approx(0.28423, abs=5e-5)
+
+
+def test_anderson_darling_tells_normal_from_skewed():
+    generator = np.random.default_rng(7)
+    normal = generator.normal(100, 5, 300)
+    skewed = generator.exponential(5, 300)
+    assert measure.anderson_darling(normal) < 1.035
+    assert measure.anderson_darling(skewed) > 1.035
+    assert measure.anderson_darling(3 * normal + 9) == pytest.approx(measure.anderson_darling(normal))
+
+
+def test_anderson_darling_rejects_constant_data():
+    with pytest.raises(measure.MeasureError):
+        measure.anderson_darling([2.0] * 10)

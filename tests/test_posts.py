@@ -1,0 +1,33 @@
+# Whole-column post-processing tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import counts_post  # noqa: E402
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_final_levels_read_in_row_order():
+    levels = counts_post.final_levels(CASES / "levels_run.log", "qm")
+    assert levels[0] == pytest.approx(1.79)
+    assert levels[1] == pytest.approx(0.01)
+    assert len(levels) == 16
+
+
+def test_final_levels_missing_rows_fail():
+    with pytest.raises(measure.MeasureError, match="of the 16"):
+        counts_post.final_levels(CASES / "levels_short_run.log", "qr")
+
+
+def test_frames_must_follow_fsync():
+    time = np.arange(0, 100e-9, 10e-12)
+    fsync = np.where((time % 40e-9) >= 35e-9, 1.8, 0.0)
+    counts_post.frames_in_step(time, fsync, [40e-9, 80e-9], 1.8)
+    with pytest.raises(measure.MeasureError, match="out of step"):
+        counts_post.frames_in_step(time, fsync, [45e-9], 1.8)

@@ -1,0 +1,92 @@
+# imacol
+
+imacol is a 16-row compute-in-memory column for SKY130 at 1.8 V. It returns the binary dot product of 16
+stored weights and 16 activation bits as a count from 0 to 16, one conversion every eight clock cycles
+(25 MS/s at 200 MHz), and it powers down between bursts with its weights kept.
+
+Each conversion discharges the bitline through every 6T cell whose weight and activation are both 1. A replica
+column with every product on discharges its own bitline in the same wordline pulse, a five-transistor follower
+buffers that replica level, and a binary-weighted MIM capacitor DAC spans from precharge down to it. A StrongARM
+comparator and a 5-bit SAR then read the held bitline against the DAC, so the count is the ratio of two matched
+discharges and the cell current, pulse width and temperature cancel to first order.
+
+The wordlines are underdriven. A replica cell stack carries a copy of the bias current, and an NMOS source
+follower referenced to it drives the wordline rail (`vwl`) from `vdd`, so every active cell sinks about the
+same current at every corner, and a cell that stores the other value is cut off by the low bitline instead of
+being written by it.
+
+```
+ act we waddr wdata en range16 clk rst_n                    count valid fsync
+   |                                                            ^
+ +-v------------------------------------------------------------+----+
+ | ctrl (SystemVerilog, synthesised to sky130_fd_sc_hd)              |
+ +--+---------+----------+----------+-----------+-----------+-----+--+
+    | rd, wr  | rdr, wrr | pre_b    | dac bits  | cmp_clk   | pd  ^ dec, rdy
+ +--v------+ +v-------+  |          |           |           |     |
+ |wl_driver| |wl_driver| |          |           |           |     |
+ |   x16   | |   x16   | |          |           |           |     |
+ +--+------+ +-+-------+ |          |           |           |     |
+    | wl       | wlr     |          |           |           |     |
+ +--v-------+ +v--------v+  +------+|  +------+ |  +--------+--+  |
+ | column   | | column   |  |follow||  | dac  |<+  | comparator |--+
+ | (main)   | | (replica)|  |  er  ||  |      |    |            |
+ +--+-------+ +--+-------+  +--+---+|  +--+---+    +---+----+---+
+    | bl         | blr  -------^    +-vfull-^  top ------^    ^
+    +-----------------------------------------------------------+ bl
+ wl_bias: ibias copy -> replica stack -> source follower -> vwl
+ bias:    ibias -> mirror gates nb, pb; all off in power-down
+```
+
+## Results
+
+Figures come from `signoff sim` or `signoff run` on the schematic (no block is drawn yet), at the corner named.
+The model does not exist yet. See `signoff/pending` for every row that is not met.
+
+RESULTS_TABLE
+
+## Setting up
+
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and pytest, and
+the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
+off. Two commands set everything up on a fresh machine and check it:
+
+```
+make          # synthesises the logic, writes the sizing tables and runs the whole column at tt
+make test     # the measurement tests
+```
+
+`make signoff` runs every check of `signoff/imacol.toml` at every corner; `.ci/run` does the same from a clean
+clone and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V, -20 to 85 C |
+| `clk` | input | 200 MHz, 45 to 55 % duty |
+| `rst_n` | input | asynchronous reset, active low |
+| `en` | input | 1 runs conversions, 0 powers down and keeps the weights |
+| `range16` | input | 1 uses all 16 rows, 0 uses rows 0 to 7 with a doubled wordline pulse |
+| `act0` to `act15` | input | activation bits |
+| `we`, `waddr0` to `waddr3`, `wdata` | input | write, row, weight |
+| `ibias` | input | 10 uA sunk from the host's reference, released in power-down |
+| `count0` to `count4` | output | dot product, 0 to 16 |
+| `valid` | output | one-cycle pulse when `count` is new |
+| `fsync` | output | high in the cycle before each frame's first edge |
+
+Inputs are registered at the first edge of a frame, so you present them while `fsync` is high. A write fills
+one eight-cycle frame and gives no `valid`. After `rst_n` the logic first writes 1 into every replica row. When
+`en` falls the frame in progress completes, its count is delivered with `valid` for one full cycle, and the
+column then powers down with the clock parked at the pin.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block; `imacol.sp` is typed out by `make_imacol.py` |
+| `rtl/` | `imacol_ctrl.sv`, the Yosys script and the SPICE writer for the synthesised logic |
+| `benches/` | ngspice decks, their stimulus generators and the measurement code |
+| `tools/` | the gm/ID and delay table generator used for sizing |
+| `signoff/` | the locked limits, the configuration and `pending` |
+| `tests/` | pytest tests; `cases/` holds inputs the project wrote |
+| `doc/` | design review table and design notes |
