@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 iref pref 0 10u
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpout ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbias ibias 0 nb pb vdd 0 bias
+xbias ibias 0 nb vdd 0 bias
 
 * held replica bitline and the reference chain
 vblr blr_set 0 {vdd - swing}

@@ -12,6 +12,7 @@ import numpy as np
 import measure
 
 HERE = Path(__file__).parent
+PERIOD = 5e-9
 
 
 def final_levels(log, prefix):
@@ -50,8 +51,15 @@ def figures(folder, rows, vdd):
     count_volts = float(np.median(span)) / rows
     margin = measure.decision_margin(time, strobe, measure.column(table, "v(xdut.top)"), measure.column(table, "v(xdut.bl)"), count_volts, vdd)
 
+    # the rail's lift over the write frames, against its level over the whole run
     rail = measure.column(table, "v(xdut.vwl)")
     settled = float(np.median(rail[time > 20e-9]))
+    writing = np.zeros(time.size, bool)
+    for frame in expected["write_frames"]:
+        start = expected["frame_edges_ns"][frame] * 1e-9
+        writing |= (time >= start) & (time < start + 8 * PERIOD)
+    if not writing.any():
+        raise measure.MeasureError("the run has no write frame")
     levels = final_levels(Path(folder) / "run.log", "qm") + final_levels(Path(folder) / "run.log", "qr")
     weights = expected["weights"] + [1] * 16
     return {
@@ -62,7 +70,8 @@ def figures(folder, rows, vdd):
         "conversions": len(codes),
         "swing_mv": float(np.median(span)) * 1e3,
         "vwl_mv": settled * 1e3,
-        "vwl_lift_mv": (float(np.max(rail[time > 20e-9])) - settled) * 1e3,
+        "vwl_lift_mv": (float(np.max(rail[writing])) - settled) * 1e3,
+        "vwl_peak_mv": (float(np.max(rail[time > 20e-9])) - settled) * 1e3,
     }
 
 

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref pref 0 10u
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpout ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbias ibias 0 nb pb vdd 0 bias
+xbias ibias 0 nb vdd 0 bias
 
 * follower on the DAC, every bit on vfull and the top plate in reset
 vblr blr 0 {vdd - 0.5}

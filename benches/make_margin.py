@@ -47,8 +47,8 @@ def deck():
         "vwrite wroff 0 0",
         "",
         "* bias, rail and two columns at full count",
-        "xbias ibias pd nb pb vdd 0 bias",
-        "xrail vwl pb nb pd vdd 0 wl_bias",
+        "xbias ibias pd nb vdd 0 bias",
+        "xrail vwl nb pd vdd 0 wl_bias",
     ]
     for name in ("main", "rep"):
         gates = " ".join(f"wl{name}{row}" for row in range(ROWS))

@@ -28,7 +28,7 @@ class Host:
         self.weights = list(weights)
         self.initial = list(weights)
         self.edge = FIRST_EDGE
-        self.edges, self.codes, self.valid_times = [], [], []
+        self.edges, self.codes, self.valid_times, self.writes = [], [], [], []
 
     def set(self, time, **values):
         for pin, value in values.items():
@@ -43,6 +43,7 @@ class Host:
                  **{f"waddr{bit}": waddr >> bit & 1 for bit in range(4)})
         self.edges.append(self.edge)
         if we:
+            self.writes.append(len(self.edges) - 1)
             self.weights[waddr] = wdata
         else:
             self.codes.append(sum(self.weights[row] for row in range(self.rows) if act >> row & 1))
@@ -60,7 +61,7 @@ class Host:
 
     def expected(self, stop):
         return {"codes": self.codes, "initial": self.initial, "weights": self.weights, "stop_s": stop,
-                "frame_edges_ns": [round(edge * 1e9, 3) for edge in self.edges],
+                "frame_edges_ns": [round(edge * 1e9, 3) for edge in self.edges], "write_frames": self.writes,
                 "valid_ns": [round(time * 1e9, 3) for time in self.valid_times]}
 
 

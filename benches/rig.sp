@@ -12,7 +12,7 @@
 .include ../spice/dac.sp
 .include ../spice/comparator.sp
 .include ../spice/imacol.sp
-.option klu
+.option klu method=gear
 .param duty=0.5
 
 * column supply, and the host's own supply for its gates

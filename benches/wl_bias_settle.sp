@@ -18,8 +18,8 @@ xpd2 pd_a vss vss vdd vdd pd sky130_fd_sc_hd__inv_2
 vhalf half 0 {vdd/2}
 
 * bias and rail
-xbias ibias pd nb pb vdd vss bias
-xrail vwl pb nb pd vdd vss wl_bias
+xbias ibias pd nb vdd vss bias
+xrail vwl nb pd vdd vss wl_bias
 
 * 32 idle drivers on the main and replica columns
 vidle idle_in 0 0

@@ -14,8 +14,8 @@ vpd pd_in 0 {vdd}
 xpd pd_in vss vss vdd vdd pd sky130_fd_sc_hd__inv_2
 
 * bias and rail
-xbias ibias pd nb pb vdd vss bias
-xrail vwl pb nb pd vdd vss wl_bias
+xbias ibias pd nb vdd vss bias
+xrail vwl nb pd vdd vss wl_bias
 
 * read enable through an inverter chain
 vrd rd_in 0 pulse(0 {vdd} 300n 100p 100p 10n 100n)

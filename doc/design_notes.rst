@@ -75,3 +75,33 @@ raised to 60 uA so that the DAC settles to 2.3 mV at ss after the worst step. Th
 window is then 4.1 to 11.7 mV across the corners (``follower_dc``). The lvt diode's source-gate voltage spans
 0.25 to 0.88 V over the corners while the output spans 0.35 to 0.65 V below ``vdd``, and a five-transistor
 follower with a 4 um2 pair tops out near a loop gain of 110 to 150. The row stays open.
+
+Comparator decisions that depended on the integration method
+-------------------------------------------------------------
+
+The first whole-column runs at tt read counts up to two off, and 8 code pairs out of order (``counts``, tt,
+16 rows, before the changes below). The latch had decided against 20 to 45 mV of settled preamplifier output,
+always opposite to its previous decision. The same conversions run with a 20 ps step, or with Gear
+integration at the 0.1 ns step, decided every trial correctly, so the wrong decisions came from trapezoidal
+integration of the regenerating latch, which rings from one step to the next. The shared rig of the
+whole-column benches now sets ``method=gear``; it costs about 5 % of run time.
+
+Bitline capacitance against the replica's
+-----------------------------------------
+
+With Gear integration the main bitline still read 15.26 counts for 16 active cells (a diagnostic run at tt),
+because it discharged 2.8 % less than the replica bitline for the same cells. The main bitline carried a
+dummy of the follower's input pair at two thirds of its gate area, but the follower's pair sits inside its own
+unity-gain loop: its source follows its gate, so it adds little to ``blr``. The dummy is gone; the main
+bitline now reads 16.05 counts at 16, since it also runs about 2 % further than ``blr``, which takes up the
+follower's systematic offset of about -7 mV at tt.
+
+Top-plate reset too short for the returning bottom plates
+---------------------------------------------------------
+
+In every frame after the first the DAC thresholds sat 13 to 20 mV too high (a diagnostic run at tt). At
+edge 0 the bottom plates returned from ``vfull`` to ``vdd`` and kicked the top plate about 0.3 V above
+``vdd``; the 0.5 um reset device (1.4 ns with 165 fF) had only the half cycle to edge 0.5 to remove it, and
+released the top plate 15 to 20 mV high. The bottom plates now return, and the top plate is reset, from the
+falling edge after the last strobe to the falling edge after edge 0 (a full cycle), through a 1 um device
+whose release charge a half-size shorted device takes back.

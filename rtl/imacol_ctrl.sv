@@ -56,7 +56,7 @@ module imacol_ctrl (
   logic [3:0] waddr_r;
   logic [3:0] q;
   logic top;
-  logic init_b, arm, sen;
+  logic init_b, arm, dac_arm, sen;
   logic read_end, read_lo, read_hi, write_main, write_rep;
   logic [15:0] row_sel, rep_sel;
   logic [4:0] tsel;
@@ -161,7 +161,10 @@ module imacol_ctrl (
   assign arm = conv_r & (phase[0] | phase[3]);
   assign preb_b = wtype_r & phase[0] & ~phase[2];
   assign pre_b = arm | preb_b;
-  assign dac_rst_b = ~sleep & (phase[3] | ~phase_n[3]);
+  // Return the DAC to vdd and reset its top plate from the falling edge after the last strobe to the falling
+  // edge after edge 0, so that the top plate has a full cycle to shed the step of the returning bottom plates.
+  assign dac_rst_b = ~sleep & ~phase_is(phase_n, 7);
+  assign dac_arm = arm & ~phase_is(phase_n, 7);
 
   // Read pulse
   // Rows 8 to 15 take their own pulse net, so main and replica of each row stay one gate from it.
@@ -223,10 +226,10 @@ module imacol_ctrl (
     end
 
   // Drive the DAC
-  assign dac_b3 = arm & q[3];
-  assign dac_b2 = arm & q[2];
-  assign dac_b1 = arm & q[1];
-  assign dac_b0 = arm & (q[0] | ~range16_r);
-  assign dac_h  = arm & range16_r;
+  assign dac_b3 = dac_arm & q[3];
+  assign dac_b2 = dac_arm & q[2];
+  assign dac_b1 = dac_arm & q[1];
+  assign dac_b0 = dac_arm & (q[0] | ~range16_r);
+  assign dac_h  = dac_arm & range16_r;
 
 endmodule

@@ -3,12 +3,15 @@
 .subckt dac top vfull rst_b b3 b2 b1 b0 h vdd vss
 
 * top-plate reset
-xrst top rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small drain on the top plate, resets 165 fF well within a cycle
+xrst top rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.7 ns with 165 fF, so the 0.3 V step of the returning bottom plates is gone within the 5 ns reset
+* Cancel the reset device's channel charge and gate overlap at release with a half-size device shorted on the top plate.
+xrstinv rst_b vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
+xrstd top rst top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xrst: takes back half its channel charge and its overlap charge as rst falls
 
 * wiring
 * Trim the top-plate wire estimate so that wire, reset drain and comparator input add up to one unit,
 * because the 31 switched units and this parasitic set the threshold at (2c-1)/32 of the span.
-ctop top vss 1.5f $ top-plate wire, trimmed so that wire and comparator input fill the 32nd unit
+ctop top vss 0.6f $ top-plate wire, trimmed so that wire, reset devices and comparator input fill the 32nd unit
 cvfull vfull vss 10f $ vfull wire from the follower along the switch row, estimate
 
 * units of b3, 16 Cu

@@ -1,9 +1,9 @@
 * imacol wordline rail
 
-.subckt wl_bias vwl pb nb pd vdd vss
+.subckt wl_bias vwl nb pd vdd vss
 
 * replica current
-* Mirror nb units through lvt devices, because a pb unit needs about 0.25 V more headroom than the
+* Mirror nb units through lvt devices, because a standard PMOS mirror needs about 0.25 V more headroom than the
 * follower gate leaves at ss.
 xsrcb0 mirror nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit
 xsrcb1 mirror nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit, second so the mirror gates charge twice as fast on wake

@@ -34,7 +34,7 @@ being written by it.
     | bl         | blr  -------^    +-vfull-^  top ------^    ^
     +-----------------------------------------------------------+ bl
  wl_bias: ibias copy -> replica stack -> source follower -> vwl
- bias:    ibias -> mirror gates nb, pb; all off in power-down
+ bias:    ibias -> mirror gate nb; all off in power-down
 ```
 
 ## Results
