@@ -51,7 +51,7 @@ def figures(folder, rows, vdd):
     count_volts = float(np.median(span)) / rows
     margin = measure.decision_margin(time, strobe, measure.column(table, "v(xdut.top)"), measure.column(table, "v(xdut.bl)"), count_volts, vdd)
 
-    # the rail's lift over the write frames, against its level over the whole run
+    # the rail's highest lift over the run, and over the write frames alone, against its settled level
     rail = measure.column(table, "v(xdut.vwl)")
     settled = float(np.median(rail[time > 20e-9]))
     writing = np.zeros(time.size, bool)
@@ -70,8 +70,8 @@ def figures(folder, rows, vdd):
         "conversions": len(codes),
         "swing_mv": float(np.median(span)) * 1e3,
         "vwl_mv": settled * 1e3,
-        "vwl_lift_mv": (float(np.max(rail[writing])) - settled) * 1e3,
-        "vwl_peak_mv": (float(np.max(rail[time > 20e-9])) - settled) * 1e3,
+        "vwl_lift_mv": (float(np.max(rail[time > 20e-9])) - settled) * 1e3,
+        "vwl_write_lift_mv": (float(np.max(rail[writing])) - settled) * 1e3,
     }
 
 

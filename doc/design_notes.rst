@@ -105,3 +105,26 @@ edge 0 the bottom plates returned from ``vfull`` to ``vdd`` and kicked the top p
 released the top plate 15 to 20 mV high. The bottom plates now return, and the top plate is reset, from the
 falling edge after the last strobe to the falling edge after edge 0 (a full cycle), through a 1 um device
 whose release charge a half-size shorted device takes back.
+
+Rail lift during writes and at each read pulse
+----------------------------------------------
+
+The row that watches the ``vwl`` rail reads 26 to 60 mV against 10 over the whole pattern run, and 7.8 to
+11.8 mV over its write frames alone (``counts``, first full ``signoff run`` after the changes above, every
+corner). The highest lift comes at the start of each read pulse: every rising read enable returns about 5 fC
+to the rail through its 3 fF kick capacitor at once, while its wordline draws its 4 to 5 fC over the whole
+edge, so the rail first rises before the wordlines take their charge. Within a write frame the write pulse
+itself lifts the rail by 3.8 mV (a driver bench at tt); the peak comes at cycle 4, when the write drivers
+release ``bl`` and ``blr`` from 0 V. With ``blr`` at 0 V the follower's tail and the comparator's
+preamplifier tail collapse and pull on the shared ``nb`` line through their tail devices, which moves the
+replica stack's current; the rail dips 10 mV and then overshoots by as much while ``nb`` recovers. It is back
+within 0.2 mV before the next frame's wordline pulse. A kick capacitor matched to the wordline's charge and
+edge, and a bias line for the rail apart from the follower's, are the fixes; the row stays open until then.
+
+Margin bench held the upper rows on in the 8-row range
+------------------------------------------------------
+
+The first margin runs in the 8-row range read a full-count bitline of 0.49 to 0.92 V (``margin``, every
+corner) where the column settles near 1.35 V. The source of rows 8 to 15 idled at 0 V in that range, and
+their drivers read it through an inverter, so those eight wordlines stayed on through the whole run. The source
+now idles at ``vdd`` in both ranges and pulses only in the 16-row range; a test reads the generated deck for it.

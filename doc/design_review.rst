@@ -111,3 +111,22 @@ where the part that covers it is not built yet.
      - The SAR register is clocked by the comparator's ready output, which rises only after the decision has
        settled.
      - ``counts`` decision margin and the count rows
+   * - 17
+     - The regenerating latch decided against 20 to 45 mV of preamplifier output under trapezoidal integration
+       at the benches' 0.1 ns step, so counts came out up to two off at tt.
+     - blocking
+     - The whole-column rig integrates with Gear's method; the same trials then decide as with a 20 ps step.
+     - ``counts`` at tt, both ranges
+   * - 18
+     - A dummy of the follower's pair on ``bl`` added capacitance that the follower's bootstrapped input does
+       not add to ``blr``, and the main bitline read 15.3 counts for 16.
+     - serious
+     - The dummy is removed (design notes, bitline capacitance).
+     - row ``count_typ`` and ``counts`` at every corner
+   * - 19
+     - The DAC top plate had half a cycle to shed the 0.3 V kick of the bottom plates returning to ``vdd``, and
+       every frame after the first converted with thresholds 13 to 20 mV high.
+     - blocking
+     - The bottom plates return and the top plate resets over a full cycle from the falling edge after the last
+       strobe, through a 1 um device with a half-size charge-cancelling dummy.
+     - ``counts`` and ``wake`` at every corner

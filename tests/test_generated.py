@@ -51,3 +51,17 @@ def test_wake_counts_differ_from_frame_to_frame():
         assert host.codes == expected
         assert all(first != second for first, second in zip(host.codes, host.codes[1:]))
         assert host.wake_time > host.sleep_edge + 50e-9
+
+
+def test_margin_deck_pulses_only_the_rows_of_its_range():
+    """Rows 8 to 15 idle off and pulse only in the 16-row range (their drivers read an inverted source)."""
+    deck = (ROOT / "benches/margin.sp").read_text().splitlines()
+    params = {}
+    for line in deck:
+        if line.startswith(".param lower="):
+            params["lower"] = line.split("=", 1)[1]
+    high = next(line for line in deck if line.startswith("vhighsrc "))
+    idle, active = high.split("pulse(")[1].split()[:2]
+    assert idle == "{vdd}"
+    assert active == "{lower}"
+    assert params["lower"] == "{rows > 12 ? 0 : vdd}"

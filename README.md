@@ -39,10 +39,39 @@ being written by it.
 
 ## Results
 
-Figures come from `signoff sim` or `signoff run` on the schematic (no block is drawn yet), at the corner named.
-The model does not exist yet. See `signoff/pending` for every row that is not met.
+Unless a line says otherwise, every figure below comes from one `signoff run signoff/imacol.toml` on
+2026-12-25 (the run after the Gear, bitline-load and DAC-reset changes of the design notes), simulated from the
+schematic: no block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Count error, typical, 16-row range | at most 0.5 count | 0 | tt | met |
+| Count error, every corner, both ranges | at most 1 count | 0 at tt, sf, fs; 1 at ff (16 rows); 4 at ss (16 rows), 2 at ss (8 rows) | all | missed at ss |
+| Code pairs out of order | at most 0 | 0 | every corner, both ranges | met |
+| Bitcells flipped by the pattern run | at most 0 | 0 | every corner, both ranges | met |
+| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 400.7 mV, 16 rows | sf, 2 mismatch samples | met |
+| Read margin in the 8-row range | at least 40 mV | 497.0 mV | tt, 2 samples; `signoff sim ... margin --corner tt --at rows=8` after the bench fix of the design notes | met at tt |
+| Enable to first correct count | at most 120 ns | 59.3 to 59.5 ns; 99.5 ns at sf (16 rows); 219.6 ns at ss | all | missed at ss |
+| Active power at 25 MS/s | at most 400 uW | 472.3 uW (16 rows), 423.8 uW (8 rows) | tt | missed |
+| Power-down current | at most 3 uA | 1.94 uA | ff | met |
+| Follower phase margin with the DAC load | at least 60 deg | 71.1 deg | ss (worst) | met |
+| Model against the transistors | at most 0.25 count | not measured | | model not built |
+| Read margin against its normal fit, A*2 | at most 1.035 | 0.45 | sf (worst) | met |
+| Count of the frame that completes as `en` falls | 0 | 0; 1 at ss | all | missed at ss |
+| `vwl` above its settled level | at most 10 mV | 59.8 mV over the run (25.8 at best), 7.8 to 11.8 mV over write frames | all | missed |
+| Wordline rise, 32 at once | at most 0.3 ns | 0.185 ns | ss (worst of ss, sf) | met |
+| `vwl` settled after power-down | at most 30 ns | 27.9 ns | ss (worst) | met |
+| Follower offset over the replica window | at most 2.5 mV | 11.7 mV (7.5 at tt) | sf (worst) | missed |
+| DAC error after the worst step, 45 % clock | at most 2.5 mV | 2.31 mV | ss | met |
+| Wrong comparator decisions at a quarter count | 0 | 0 | every corner | met |
+| Comparator ready after its decision | at least 300 ps | 340 ps | ff (worst) | met |
+
+CPU time of that run, one thread a run: `counts` 10 runs, 17 780 s in all (longest 2 398 s); `wake` 10 runs,
+5 571 s; `power` 2 runs, 1 212 s; `standby` 228 s; `margin` 20 runs, about 3 100 s; the block benches under
+800 s together. The `spec` check took 3 718 s of wall time with 8 runs at once, against an aim of 30 minutes
+for the whole of CI; `.ci/run` prints its own wall time at the end.
+
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
 ## Setting up
 
