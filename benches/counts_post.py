@@ -31,16 +31,22 @@ def frames_in_step(time, fsync, edges, vdd):
             raise measure.MeasureError(f"no frame starts at {edge * 1e9:.2f} ns: the stimulus is out of step with fsync")
 
 
-def figures(folder, rows, vdd):
-    expected = json.loads((HERE / "stimulus_expected.json").read_text())["counts"][str(rows)]
-    table = measure.read_table(Path(folder) / "counts.dat")
+def read_run(folder, bench, rows, vdd):
+    """The stimulus's expectations, the run's table and its conversions, with frames checked against fsync."""
+    expected = json.loads((HERE / "stimulus_expected.json").read_text())[bench][str(rows)]
+    table = measure.read_table(Path(folder) / f"{bench}.dat")
     time = measure.column(table, "time")
     frames_in_step(time, measure.column(table, "v(fsync)"), [edge * 1e-9 for edge in expected["frame_edges_ns"]], vdd)
 
     bits = [measure.column(table, f"v(count{bit})") for bit in range(5)]
-    _, codes = measure.conversions(time, measure.column(table, "v(valid)"), bits, vdd)
+    rises, codes = measure.conversions(time, measure.column(table, "v(valid)"), bits, vdd)
     print(f"codes {codes}", file=sys.stderr)
     print(f"true  {expected['codes']}", file=sys.stderr)
+    return expected, table, time, rises, codes
+
+
+def figures(folder, rows, vdd):
+    expected, table, time, _, codes = read_run(folder, "counts", rows, vdd)
 
     replica = measure.column(table, "v(xdut.blr)")
     strobe = measure.column(table, "v(xdut.cmp_clk)")
@@ -75,7 +81,8 @@ def figures(folder, rows, vdd):
     }
 
 
-def main():
+def main(figures=figures):
+    """Print the figures of the run in SIGNOFF_DIR, or the named folder; fail on anything unread."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         rows = int(float(os.environ.get("SIGNOFF_ROWS", "16")))

@@ -1,30 +1,17 @@
 #!/usr/bin/env python3
 # Enable-to-count figures from the wake run
 
-import json
-import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
+import counts_post
 import measure
-from counts_post import final_levels, frames_in_step
-
-HERE = Path(__file__).parent
+from counts_post import final_levels
 
 
 def figures(folder, rows, vdd):
-    expected = json.loads((HERE / "stimulus_expected.json").read_text())["wake"][str(rows)]
-    table = measure.read_table(Path(folder) / "wake.dat")
-    time = measure.column(table, "time")
-    frames_in_step(time, measure.column(table, "v(fsync)"), [edge * 1e-9 for edge in expected["frame_edges_ns"]], vdd)
-
-    bits = [measure.column(table, f"v(count{bit})") for bit in range(5)]
-    rises, codes = measure.conversions(time, measure.column(table, "v(valid)"), bits, vdd)
+    expected, table, time, rises, codes = counts_post.read_run(folder, "wake", rows, vdd)
     truth = expected["codes"]
-    print(f"codes {codes}", file=sys.stderr)
-    print(f"true  {truth}", file=sys.stderr)
     if len(codes) != len(truth):
         raise measure.MeasureError(f"{len(codes)} conversions were read where {len(truth)} were expected")
 
@@ -55,20 +42,5 @@ def figures(folder, rows, vdd):
     }
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        rows = int(float(os.environ.get("SIGNOFF_ROWS", "16")))
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        if rows not in (8, 16):
-            raise measure.MeasureError(f"rows is {rows}, not 8 or 16")
-        for name, value in figures(folder, rows, vdd).items():
-            print(f"{name} = {value:.6g}")
-    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"error: {error}")
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(counts_post.main(figures))
