@@ -50,7 +50,7 @@ schematic: no block is drawn yet, so no figure comes from an extracted layout, a
 | Code pairs out of order | at most 0 | 0 | every corner, both ranges | met |
 | Bitcells flipped by the pattern run | at most 0 | 0 | every corner, both ranges | met |
 | Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 400.7 mV, 16 rows | sf, 2 mismatch samples | met |
-| Read margin in the 8-row range | at least 40 mV | 497.0 mV | tt, 2 samples; `signoff sim ... margin --corner tt --at rows=8` after the bench fix of the design notes | met at tt |
+| Read margin in the 8-row range | at least 40 mV | 400.8 mV | sf, 2 samples; from the CI run that followed, after the margin bench fix of the design notes | met |
 | Enable to first correct count | at most 120 ns | 59.3 to 59.5 ns; 99.5 ns at sf (16 rows); 219.6 ns at ss | all | missed at ss |
 | Active power at 25 MS/s | at most 400 uW | 472.3 uW (16 rows), 423.8 uW (8 rows) | tt | missed |
 | Power-down current | at most 3 uA | 1.94 uA | ff | met |
