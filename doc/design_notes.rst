@@ -81,10 +81,10 @@ Comparator decisions that depended on the integration method
 
 The first whole-column runs at tt read counts up to two off, and 8 code pairs out of order (``counts``, tt,
 16 rows, before the changes below). The latch had decided against 20 to 45 mV of settled preamplifier output,
-always opposite to its previous decision. The same conversions run with a 20 ps step, or with Gear
-integration at the 0.1 ns step, decided every trial correctly, so the wrong decisions came from trapezoidal
+always opposite to its previous decision. The first two conversions of that run, repeated with a 20 ps step or
+with Gear integration at the 0.1 ns step, decided every trial correctly, so the wrong decisions came from trapezoidal
 integration of the regenerating latch, which rings from one step to the next. The shared rig of the
-whole-column benches now sets ``method=gear``; it costs about 5 % of run time.
+whole-column benches now sets ``method=gear``; on those two conversions it took 6 % longer.
 
 Bitline capacitance against the replica's
 -----------------------------------------
@@ -111,15 +111,15 @@ Rail lift during writes and at each read pulse
 
 The row that watches the ``vwl`` rail reads 26 to 60 mV against 10 over the whole pattern run, and 7.8 to
 11.8 mV over its write frames alone (``counts``, first full ``signoff run`` after the changes above, every
-corner). The highest lift comes at the start of each read pulse: every rising read enable returns about 5 fC
-to the rail through its 3 fF kick capacitor at once, while its wordline draws its 4 to 5 fC over the whole
-edge, so the rail first rises before the wordlines take their charge. Within a write frame the write pulse
+corner). The highest lift comes at the start of each read pulse. By estimate, not yet by a bench, every rising
+read enable returns about 5 fC to the rail through its 3 fF kick capacitor at once, while its wordline draws its
+4 to 5 fC over the whole edge, so the rail first rises before the wordlines take their charge. Within a write frame the write pulse
 itself lifts the rail by 3.8 mV (a driver bench at tt); the peak comes at cycle 4, when the write drivers
 release ``bl`` and ``blr`` from 0 V. With ``blr`` at 0 V the follower's tail and the comparator's
 preamplifier tail collapse and pull on the shared ``nb`` line through their tail devices, which moves the
 replica stack's current; the rail dips 10 mV and then overshoots by as much while ``nb`` recovers. It is back
 within 0.2 mV before the next frame's wordline pulse. A kick capacitor matched to the wordline's charge and
-edge, and a bias line for the rail apart from the follower's, are the fixes; the row stays open until then.
+edge, and a bias line for the rail apart from the follower's, are the planned fixes; the row stays open.
 
 Margin bench held the upper rows on in the 8-row range
 ------------------------------------------------------
