@@ -4,17 +4,40 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RTL := rtl/imacol_phase.sv rtl/imacol_sar.sv rtl/imacol_core.sv rtl/imacol_ctrl.sv
 
-.PHONY: all logic tables generated sim test signoff clean
+.PHONY: all logic tables generated sim test signoff power-split mismatch clean
 
 all: logic tables sim
 
-logic: build/ctrl.spice
+logic: build/ctrl.spice build/sar.spice build/ctrl_mixed.spice build/ctrl_core.vvp build/imacol_mixed.sp
 
-build/ctrl.spice: rtl/imacol_ctrl.sv rtl/ctrl.ys rtl/spice_ports.py
+build/ctrl.spice: $(RTL) rtl/ctrl.tcl rtl/spice_ports.py
 	@mkdir -p build
-	TMPDIR=/tmp yosys -q -s rtl/ctrl.ys
+	TMPDIR=/tmp yosys -q -c rtl/ctrl.tcl
 	$(PYTHON) rtl/spice_ports.py build/ctrl.json build/ctrl.spice
+
+# The mixed-signal view: the sequencer in Icarus, the logic around it as transistors
+build/ctrl_mixed.spice: $(RTL) rtl/ctrl.tcl rtl/spice_ports.py
+	@mkdir -p build
+	TMPDIR=/tmp CORE_BOX=1 OUT=build/ctrl_edge yosys -q -c rtl/ctrl.tcl
+	$(PYTHON) rtl/spice_ports.py build/ctrl_edge.json $@ --subckt ctrl_mixed --cosim 'imacol_core=$$ROOT/build/ctrl_core.vvp'
+
+build/ctrl_core.vvp: rtl/imacol_phase.sv rtl/imacol_core.sv
+	@mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s imacol_core -o $@ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $^
+
+build/imacol_mixed.sp: spice/imacol.sp
+	@mkdir -p build
+	sed -e '1s/.*/* imacol top level with the mixed-signal control, made from spice\/imacol.sp by make/' -e 's/ cmp_clk ctrl$$/ cmp_clk ctrl_mixed/' $< > $@
+	grep -q ' cmp_clk ctrl_mixed$$' $@
+
+# The SAR register alone, for its bench
+build/sar.spice: $(RTL) rtl/ctrl.tcl rtl/spice_ports.py
+	@mkdir -p build
+	TMPDIR=/tmp TOP=imacol_sar OUT=build/sar yosys -q -c rtl/ctrl.tcl
+	$(PYTHON) rtl/spice_ports.py build/sar.json build/sar.spice --top imacol_sar --subckt sar
 
 tables: build/tables/nfet_01v8_tt.csv
 
@@ -26,6 +49,9 @@ generated:
 	$(PYTHON) spice/make_imacol.py
 	$(PYTHON) benches/make_stimulus.py
 	$(PYTHON) benches/make_margin.py
+	$(PYTHON) benches/make_sar_probes.py
+	$(PYTHON) benches/make_power_split.py
+	$(PYTHON) benches/mismatch.py decks
 
 # Run the whole column at the typical corner
 # signoff sim exits 1 when any row it prints is missed, and rail_during_writes still is (signoff/pending),
@@ -34,6 +60,17 @@ sim: logic
 	$(SIGNOFF) sim signoff/imacol.toml counts --corner tt --at rows=16 --out build/signoff-sim > build/sim.log 2>&1 || true
 	@cat build/sim.log
 	@grep -q "^row count_typ, met" build/sim.log || { echo "count_typ is not met at tt (build/sim.log)"; exit 1; }
+
+# Split the active power by block at tt in both ranges (about 12 CPU minutes a range)
+power-split: logic
+	$(SIGNOFF) sim benches/sweeps.toml power_split --corner tt --at rows=16,8 -j 2 --out build/power-split > build/power-split.log 2>&1 || true
+	@grep -h "_uw *=" build/power-split/spec/power_split/*/run.log || { echo "power_split did not run (build/power-split.log)"; exit 1; }
+
+# Mismatch of the follower, the cells and the rail at tt, ss and sf, two seeds each (about 60 CPU minutes)
+mismatch: logic
+	$(SIGNOFF) sim benches/sweeps.toml follower_offset cell_spread rail_spread --corner tt,ss,sf --samples 2 -j 4 --out build/mismatch > build/mismatch.log 2>&1 || true
+	@cat build/mismatch.log
+	@grep -q "follower_offset" build/mismatch.log || { echo "the mismatch benches did not run (build/mismatch.log)"; exit 1; }
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,11 @@
 * imacol counts: writes, every count, zero-weight rows active, read-back
 
+* the sequencer runs in Icarus, the logic that drives the analog blocks as transistors
+.include ../build/ctrl_mixed.spice
+.include ../build/imacol_mixed.sp
 .include rig.sp
+* keep the analog time-step control that ngspice tightens when XSPICE devices are present
+.option xtrtol=7
 .include counts_stimulus.sp
 .param rows=16
 

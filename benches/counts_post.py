@@ -55,7 +55,15 @@ def figures(folder, rows, vdd):
         raise measure.MeasureError("the comparator was never strobed")
     span = vdd - measure.sample(time, replica, edges - 20e-12)
     count_volts = float(np.median(span)) / rows
-    margin = measure.decision_margin(time, strobe, measure.column(table, "v(xdut.top)"), measure.column(table, "v(xdut.bl)"), count_volts, vdd)
+    bitline = measure.column(table, "v(xdut.bl)")
+    margin = measure.decision_margin(time, strobe, measure.column(table, "v(xdut.top)"), bitline, count_volts, vdd)
+
+    # the held bitline against the DAC span at each conversion's first strobe
+    conversions = [edge * 1e-9 for index, edge in enumerate(expected["frame_edges_ns"]) if index not in expected["write_frames"]]
+    level = measure.level_error(time, edges, bitline, measure.column(table, "v(xdut.vfull)"), conversions,
+                                expected["codes"], rows, vdd)
+    print("level error, count by count: " + " ".join(f"{code}:{error:+.2f}" for code, error in sorted(zip(expected["codes"], level))),
+          file=sys.stderr)
 
     # the rail's highest lift over the run, and over the write frames alone, against its settled level
     rail = measure.column(table, "v(xdut.vwl)")
@@ -73,6 +81,7 @@ def figures(folder, rows, vdd):
         "nonmonotonic": measure.nonmonotonic(codes, expected["codes"]),
         "flipped_cells": measure.flipped_cells(levels, weights, vdd),
         "decision_margin_count": margin,
+        "level_error_count": float(np.max(np.abs(level))),
         "conversions": len(codes),
         "swing_mv": float(np.median(span)) * 1e3,
         "vwl_mv": settled * 1e3,

@@ -1,7 +1,7 @@
 * imacol follower offset over the replica bitline window
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
 .include ../spice/follower.sp
 .include ../spice/dac.sp
@@ -30,6 +30,13 @@ dc vblr $window_low_v $window_high_v 0.005
 let offset = (v(vfull) - v(blr))*1000
 let offset_abs = abs(offset)
 meas dc offset_max_mv max offset_abs
+
+* Take the offset in counts of the 16-row range at each point of the sweep, as if the full-count level sat
+* there, because the bench has no column to set the corner's own swing. An 8-row count is twice as large.
+let swing_mv = (v(vdd) - v(blr))*1000
+let offset_count = offset_abs*16/swing_mv
+meas dc offset_max_count max offset_count
+
 let last = length(offset) - 1
 let offset_low_mv = offset[0]
 let offset_high_mv = offset[last]

@@ -1,7 +1,7 @@
 * imacol follower loop gain with the DAC load
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.sp
 .include ../spice/follower.sp
 .include ../spice/dac.sp

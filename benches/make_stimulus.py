@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import random
 from pathlib import Path
 
 PERIOD = 5e-9
@@ -28,7 +29,7 @@ class Host:
         self.weights = list(weights)
         self.initial = list(weights)
         self.edge = FIRST_EDGE
-        self.edges, self.codes, self.valid_times, self.writes = [], [], [], []
+        self.edges, self.codes, self.valid_times, self.writes, self.log = [], [], [], [], []
 
     def set(self, time, **values):
         for pin, value in values.items():
@@ -42,6 +43,7 @@ class Host:
         self.set(change, we=we, wdata=wdata, **{f"act{row}": act >> row & 1 for row in range(16)},
                  **{f"waddr{bit}": waddr >> bit & 1 for bit in range(4)})
         self.edges.append(self.edge)
+        self.log.append((we, waddr, wdata, act))
         if we:
             self.writes.append(len(self.edges) - 1)
             self.weights[waddr] = wdata
@@ -66,27 +68,37 @@ class Host:
 
 
 def counts(rows):
-    host = Host(rows, [row % 2 for row in range(16)])
+    """Every count of the range once, each from its own rows and in shuffled order, around three writes.
 
-    # write all-ones weights through the write port
-    for row in range(rows):
-        host.frame(we=1, waddr=row, wdata=1)
+    The weights start as ones by .ic with one row at zero. That row is written to 1, the counts that need
+    every weight run, two rows are written to 0, and the rest run with both zero-weight rows active against
+    the low bitline. Count 0 and count 1 are one-hot conversions that read a 0 and a 1 back.
+    """
+    order = random.Random(rows).sample
+    filled, zeros = 3, ((5, 10) if rows == 16 else (2, 5))
+    weights = [int(row != filled) for row in range(16)]
+    host = Host(rows, weights)
 
-    # convert every count of the range
-    for count in range(rows + 1):
-        host.frame(act=(1 << count) - 1)
+    # Write the missing 1, then convert the counts that need all weights
+    host.frame(we=1, waddr=filled, wdata=1)
+    before = [rows, rows - 1, *order(range(2, rows - 1), 2)]
+    remaining = [count for count in range(rows + 1) if count not in before]
+    ones = list(range(rows))
+    for count in order(before, len(before)):
+        host.frame(act=sum(1 << row for row in order(ones, count)))
 
-    # rewrite two rows to zero and convert with them active against a low bitline
-    zeros = (5, 10) if rows == 16 else (2, 5)
+    # Write two zeros, then convert with them active
     for row in zeros:
         host.frame(we=1, waddr=row, wdata=0)
-    host.frame(act=0xFFFF)
-    if rows == 8:
-        host.frame(act=0xFF)
-
-    # read back through one-hot conversions
-    for row in (zeros[0], zeros[0] - 1, zeros[1]):
-        host.frame(act=1 << row)
+    ones = [row for row in range(rows) if row not in zeros]
+    for count in order(remaining, len(remaining)):
+        if count == 0:
+            act = 1 << zeros[0]
+        elif count == 1:
+            act = 1 << order(ones, 1)[0]
+        else:
+            act = sum(1 << row for row in [*order(ones, count), *zeros])
+        host.frame(act=act)
     return host, host.edge + FRAME + 8e-9
 
 
@@ -188,6 +200,10 @@ def write(out, name, runs, replica=1):
         lines.append(f".param stop={{rows > 12 ? {runs[16][1]:.7e} : {runs[8][1]:.7e}}}")
     else:
         lines.append(f".param stop={next(iter(runs.values()))[1]:.7e}")
+    # Both runs start from one set of storage levels, since .ic cannot follow the rows parameter
+    initial = {tuple(host.initial) for host, _ in runs.values()}
+    if len(initial) != 1:
+        raise SystemExit(f"{name}: the runs start from different weights, which one .ic cannot set")
     lines += ["", *storage(next(iter(runs.values()))[0].initial, replica)]
     (out / f"{name}_stimulus.sp").write_text("\n".join(lines) + "\n")
     return expected

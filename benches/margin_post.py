@@ -24,21 +24,27 @@ def margins(folder):
         for cell in cells:
             left = measure.column(table, f"v(ql{cell})")
             right = measure.column(table, f"v(qr{cell})")
-            found.append(measure.cell_margin(vin, left, right))
+            found.append(measure.state_margins(vin, left, right))
         print(f"read {len(cells)} cells from {path.name}", file=sys.stderr)
-    return np.array(found)
+    return np.array(found).reshape(-1, 2)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        values = margins(folder) * 1e3
+        states = margins(folder) * 1e3
+        values = states.min(axis=1)
         print(f"margin_m4s_mv = {measure.mean_minus_sigma(values, 4.0):.4f}")
         print(f"margin_mean_mv = {values.mean():.4f}")
         print(f"margin_sigma_mv = {values.std(ddof=1):.4f}")
         print(f"margin_min_mv = {values.min():.4f}")
         print(f"margin_cells = {len(values)}")
         print(f"ad_statistic = {measure.anderson_darling(values):.4f}")
+
+        # Report each state apart, since the minimum of two close normals is skewed
+        for index, state in enumerate(("weight1", "weight0")):
+            print(f"margin_m4s_{state}_mv = {measure.mean_minus_sigma(states[:, index], 4.0):.4f}")
+            print(f"ad_statistic_{state} = {measure.anderson_darling(states[:, index]):.4f}")
     except measure.MeasureError as error:
         print(f"error: {error}")
         return 1

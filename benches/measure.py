@@ -1,12 +1,29 @@
 # imacol bench measurements
 
 import math
+import os
+import sys
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+# Reporting
+
+def report(figures):
+    """Print figures(folder, vdd) for the run in SIGNOFF_DIR, or the folder named on the command line."""
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        for name, value in figures(folder, vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    return 0
 
 
 # Tables written by ngspice wrdata
@@ -126,6 +143,63 @@ def decision_margin(time, strobe, top, bitline, count_volts, vdd, lead=20e-12):
     return float(np.min(np.abs(difference)) / count_volts)
 
 
+def level_error(time, strobes, bitline, reference, frames, counts, rows, vdd, lead=20e-12):
+    """Held bitline level in counts of the DAC span, less the true count, at each frame's first strobe."""
+    strobes = np.asarray(strobes, float)
+    if len(frames) != len(counts) or not len(frames):
+        raise MeasureError(f"{len(frames)} conversion frames for {len(counts)} counts")
+    errors = []
+    for start, count in zip(frames, counts):
+        later = strobes[strobes > start]
+        if not later.size:
+            raise MeasureError(f"no strobe follows the frame at {start * 1e9:.2f} ns")
+        at = later[0] - lead
+        held, low = (float(sample(time, wave, at)[0]) for wave in (bitline, reference))
+        if vdd - low <= 0:
+            raise MeasureError(f"the DAC span is not positive at {at * 1e9:.2f} ns")
+        errors.append((vdd - held) / (vdd - low) * rows - count)
+    return np.array(errors)
+
+
+# SAR register
+
+def levels_before(time, wave, edges, vdd, lead=50e-12):
+    """Logic levels of a wave just before each edge; a level between the rails is an error."""
+    values = sample(time, wave, np.asarray(edges, float) - lead)
+    if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
+        raise MeasureError("a logic level is between the rails where it is read")
+    return [int(value > vdd / 2) for value in values]
+
+
+def capture_slack(decisions, probes, delays):
+    """Smallest extra delay on D that the register still tolerates, over every trial that changed a flop.
+
+    decisions[i] is trial i's decision and probes[i][k] what probe flop k took at trial i, probe k seeing dec
+    delays[k] later. The flops start at 0. Returns the delay of the last probe of the unbroken run from probe 0
+    that took the decision, minus one step if even probe 0 missed it.
+    """
+    delays = np.asarray(delays, float)
+    if len(delays) < 2 or np.any(np.diff(delays) <= 0):
+        raise MeasureError("the probe delays must rise")
+    if len(probes) != len(decisions):
+        raise MeasureError(f"{len(probes)} probe samples for {len(decisions)} trials")
+    worst, previous, changed = None, 0, 0
+    for decision, taken in zip(decisions, probes):
+        if len(taken) != len(delays):
+            raise MeasureError(f"{len(taken)} probes for {len(delays)} delays")
+        if decision != previous:
+            changed += 1
+            held = 0
+            while held < len(taken) and taken[held] == decision:
+                held += 1
+            slack = delays[held - 1] if held else delays[0] - (delays[1] - delays[0])
+            worst = slack if worst is None else min(worst, slack)
+        previous = decision
+    if not changed:
+        raise MeasureError("no trial changed the probe flops, so the capture was never timed")
+    return float(worst)
+
+
 # Read margin by the loop-gain method
 
 def _holds(vin, first, second, noise, iterations=400):
@@ -166,9 +240,14 @@ def noise_margin(vin, first, second, resolution=1e-4):
     return (low + high) / 2
 
 
+def state_margins(vin, left, right):
+    """Margins of the two stored states: q low (weight 1) first, then q high; left maps qb to q."""
+    return noise_margin(vin, left, right), noise_margin(vin, right, left)
+
+
 def cell_margin(vin, left, right):
-    """The weaker state of a cell: left maps qb to q, right maps q to qb."""
-    return min(noise_margin(vin, left, right), noise_margin(vin, right, left))
+    """The weaker state of a cell."""
+    return min(state_margins(vin, left, right))
 
 
 # Statistics

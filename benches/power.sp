@@ -1,5 +1,7 @@
 * imacol active power, every product on
 
+.include ../build/ctrl.spice
+.include ../spice/imacol.sp
 .include rig.sp
 .include power_stimulus.sp
 .param rows=16

@@ -1,7 +1,6 @@
 * imacol whole-column rig
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/ctrl.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bitcell.sp
 .include ../spice/column.sp
 .include ../spice/write_driver.sp
@@ -11,7 +10,6 @@
 .include ../spice/follower.sp
 .include ../spice/dac.sp
 .include ../spice/comparator.sp
-.include ../spice/imacol.sp
 .option klu method=gear
 .param duty=0.5
 

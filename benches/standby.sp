@@ -1,5 +1,7 @@
 * imacol power-down current with the clock running
 
+.include ../build/ctrl.spice
+.include ../spice/imacol.sp
 .include rig.sp
 .include standby_stimulus.sp
 

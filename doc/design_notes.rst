@@ -128,3 +128,104 @@ The first margin runs in the 8-row range read a full-count bitline of 0.49 to 0.
 corner) where the column settles near 1.35 V. The source of rows 8 to 15 idled at 0 V in that range, and
 their drivers read it through an inverter, so those eight wordlines stayed on through the whole run. The source
 now idles at ``vdd`` in both ranges and pulses only in the 16-row range; a test reads the generated deck for it.
+
+SAR register that missed its capture at ss
+------------------------------------------
+
+At ss the first whole-column runs read counts 4 to 7 as 3, and 2 and 3 as 1, although the comparator had
+decided every trial correctly on a settled input. Synthesis had put a ``clkinv_1`` and the A1 input of an
+``o32ai_1`` between ``dec`` and the D pin of the register bit that trial 2 writes. Its three series PMOS pull
+D up in about 375 ps at ss, and ``rdy`` rose 470 ps after ``dec``, which left under 100 ps for the
+``dfstp_1`` setup. In the 8-row run at ss D rose at the instant ``rdy`` did, and the bit kept its old 0.
+
+Each trial now has its own decision flop whose D pin is ``dec`` itself, clocked by ``rdy`` through a
+``dlclkp_1`` gate that the trial's window opens, and a second flop that records that the trial ran. The code
+for the DAC is formed after the flops. ``rdy`` comes from the same latch as ``dec`` through the ready delay,
+and the gate adds its own delay on the clock path, so the capture has margin at every corner by construction
+and depends on no gate that synthesis chooses. The register is its own module (``imacol_sar``), synthesised
+alone for the ``sar_sequence`` bench and inside the control logic for the whole column, with the same cells.
+
+``sar_sequence`` runs a comparator, DAC, follower and the register through two conversions at once, one with
+bl 7.5 counts above the trial-1 threshold and then a quarter count below the trial-2 one, the other the mirror
+image, at a 250 mV full-count swing. Copies of the decision flop, fed ``dec`` through delays 60 ps apart and
+clocked by a copy of the register's own capture clocks, measure the slack. On 2026-12-25 at ss the register
+decided and took every trial (codes 4 and 11), and a copy of the flop still took each decision with ``dec``
+delayed by 635 ps.
+The same bench with the first register and its D logic, cut out of the first synthesised control by Yosys,
+read 3 for 4 at ss, exactly as the whole column had: trial 2 was taken as 0.
+
+Bitline level against the DAC span
+----------------------------------
+
+``counts`` now prints the main bitline's level at each conversion's first strobe in counts of the DAC span
+(``vdd`` minus ``vfull``, times the rows) less the true count. On the schematic at tt in the 16-row range it
+reads -0.25 at count 0, rising to +0.13 at 12 and 13 (``counts``, tt, 16 rows, 2026-12-25, the first run
+with the shuffled pattern), against a budget of 0.25 for every error of this kind. Three errors add up, and a
+``level`` bench that steps the column through every count without the logic (4 to 5 CPU minutes a corner)
+separated them, measured against ``blr`` so that the follower's offset stays out:
+
+- Releasing ``pre_b`` lifts ``bl`` about 6 mV above ``vdd`` at tt, -0.26 count at count 0.
+- ``blr`` carries about 1.9 % more capacitance than ``bl`` at tt, +0.3 count at 16.
+- A bow of about +0.26 count at mid-range grows with the swing, which points to the access devices' drain
+  voltage.
+
+A shorted PMOS driven by an inverter from ``pre_b`` took the release charge back (+0.005 count at 0 at ss).
+On its own, that moves every count up by a quarter and makes the worst count worse, because the release
+offset partly cancelled the gain error. The gain and the bow need their own fixes first, so the precharge
+change is held back and the row stays open.
+
+Swing of the two ranges
+-----------------------
+
+The 8-row swing ran 20 to 31 % above the 16-row one (``level``, tt, ss, ff). With an ideal rail the
+difference fell to 1.4 %, so it is rail droop: 32 rising wordlines pulled ``vwl`` down 26 mV at tt, still
+10 mV low after 5 ns, and the 3 fF kick capacitor of each driver is short of the wordline's 6.4 fC. A 3.9 fF
+kick capacitor and a copy of the lvt pull-up on the opposite edge, which gives back its channel charge,
+brought the ratio to 3.9 % at tt and 0.7 % at ss. The larger 16-row swing that followed (526 mV at tt) raised
+the gain error and the bow with it: the whole column read +0.40 count at 16 and its smallest decision margin
+fell from 0.32 to 0.13 count at tt (``counts``, tt, 16 rows, 2026-12-25). The change is held back with the
+precharge fix until the gain error is mended, and ``swing_match`` stays open.
+
+Follower offset, second attempt
+-------------------------------
+
+A seeded search over 60 follower sizings (pair and mirror lengths, tail, mirror ratio) found no five-transistor
+follower under 3.6 mV worst-corner offset that still settles the DAC within 2.5 mV at ss: a longer mirror lowers
+the offset and slows the settling. A mirror output device 6 % wider than its diode centred the offset, 3.5 mV at
+tt and 8.0 mV at sf (``follower_dc``), with the DAC settling to 2.45 mV at ss. It shifts ``vfull`` by about
+4 mV at tt, which moves the conversion gain by about 0.17 count at 16 on top of the level errors above, so it is
+held back with them. The row stays open.
+
+Comparator offset over mismatch
+-------------------------------
+
+The comparator was sized for about 5 mV offset sigma from its preamplifier pair alone. ``comparator_offset``
+strobes 32 comparators in one run, each its own mismatch draw with its own bitline, top plate, follower and
+strobe gate, and finds each one's threshold by a nine-strobe bisection. Over two seeds the offset sigma is 16 to
+18 mV at tt and 24 to 28 mV at ss and sf, 0.54 to 1.06 count at the corner's own count step, with the
+follower's random offset adding 0.1 to 0.15 count (2026-12-25, tt, ss and sf). A sweep after the last strobe
+splits it: the preamplifier pair gives 10 to 15 mV, and its gain of only 1.9 to 2.1 into diode loads passes the
+latch pair's 22 to 31 mV almost undivided. The latch-reset kickback left at the next strobe adds under 1 mV.
+Four sigma must stay inside one count, so the comparator needs a factor of three or more by design, which area
+alone buys only at nine times the gate area and bitline load. An offset-cancelling preamplifier is the next
+step, after its reading review; the row ``offset_mismatch`` stays open.
+
+One power-up state for both ranges
+----------------------------------
+
+The first sign-off run of the shuffled pattern read one count low in every 8-row conversion after the first,
+with one cell flipped, at every corner. The stimulus file serves both ranges and sets the storage nodes with
+``.ic``, which cannot follow the ``rows`` parameter, so both runs started from the 16-row run's weights (row 3
+at 0) while the 8-row expectations started from row 6 at 0. Both ranges now start from the same weights, the
+generator stops if they differ, and the 8-row runs read every count exactly at every corner.
+
+Time per time point of the whole column
+---------------------------------------
+
+With the synthesised logic as transistors, two thirds of the devices of a whole-column run are logic. The frame
+sequencer now runs in Icarus through ``d_cosim`` in ``counts`` and ``wake``, and the gates that drive the
+analog blocks stay as transistors. Over the first 200 ns of the 16-row ``counts`` run at tt this took 199 s
+against 299 s with the whole logic as transistors (plain ngspice, one thread). ngspice tightens its time-step
+control to ``trtol=1`` when XSPICE devices are present: the full run took 1 635 s of analysis with it, and 940 s with ``xtrtol=7``, the value of
+the analog benches (the second run also held a wordline-driver change that was later taken back), so the decks
+set ``xtrtol=7``.

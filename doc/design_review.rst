@@ -130,3 +130,112 @@ where the part that covers it is not built yet.
      - The bottom plates return and the top plate resets over a full cycle from the falling edge after the last
        strobe, through a 1 um device with a half-size charge-cancelling dummy.
      - ``counts`` and ``wake`` at every corner
+   * - 20
+     - At ss the SAR register kept trial 2's old 0: synthesis put a ``clkinv_1`` and an ``o32ai_1`` between
+       ``dec`` and the flop's D pin, 375 ps at ss against ``rdy`` 470 ps after ``dec``, and counts 2 to 7 read
+       low.
+     - blocking
+     - Each trial has its own flop with ``dec`` straight on D, clocked by ``rdy`` through a gate that the
+       trial's window opens; the code is formed after the flops (design notes, SAR register).
+     - rows ``sar_sequence_decisions``, ``sar_capture`` and ``sar_capture_slack`` at every corner; ``counts``
+       at ss
+   * - 21
+     - The ``comparator_ready`` row timed the comparator alone, so it could not see the register's setup.
+     - serious
+     - ``sar_sequence`` loads ``dec`` and ``rdy`` with the register itself and times its capture with delayed
+       copies of the decision flop.
+     - row ``sar_capture_slack``
+   * - 22
+     - ``comparator_decide`` held neither the register nor the SAR sequence, so it passed at ss while the
+       column failed.
+     - serious
+     - ``sar_sequence`` runs the comparator, DAC, follower and register through a conversion: 7.5 counts of one
+       sign, then a quarter count of the other, in both orders. On the first register and its D logic it reads
+       3 for 4 at ss; on the new one every code is right.
+     - rows ``sar_sequence_decisions`` and ``sar_capture``
+   * - 23
+     - The Yosys script, the decks' ``.lib`` lines and the margin deck generator named the kit's install folder,
+       so ``make`` failed with the kit elsewhere.
+     - minor
+     - Everything takes the kit from ``$PDK_ROOT`` and fails when it is missing.
+     - test ``test_no_file_names_the_kit_install_folder``
+   * - 24
+     - The counts pattern reached every count with rows 0 to c-1 in rising order, so row position and the
+       previous code were the same each time.
+     - serious
+     - Each count is reached once from its own rows in a shuffled order, around a write of 1 and two writes of 0,
+       with the zero-weight rows active against the low bitline; counts 0 and 1 read a 0 and a 1 back.
+     - test ``test_expected_counts_follow_the_written_weights``; ``counts`` at every corner
+   * - 25
+     - The main bitline sits about a quarter count above its ideal level with no cell on, and a gain error and
+       a bow add up to 0.4 count at the top of the range, so most of the half-count budget is gone before any
+       offset.
+     - serious
+     - ``counts`` prints the level error at each count and a row holds it to 0.25 count. The causes are
+       separated (design notes, bitline level against the DAC span); a precharge charge cancel and a larger
+       kick capacitor were tried and held back until the gain error is mended. Not fixed yet.
+     - row ``level_error``; bench ``level`` and row ``swing_match``
+   * - 26
+     - CI took 3998 s on 8 cores against 30 minutes, two thirds of it in whole-column runs with the
+       synthesised logic as transistors.
+     - serious
+     - The counts pattern is cut to 20 and 12 frames, and ``counts`` and ``wake`` run the frame sequencer in
+       Icarus through ``d_cosim``, with every gate that drives an analog block still as transistors, about
+       1.5 times faster a time point. Still above 30 minutes.
+     - CI wall time and bench CPU times in the README
+
+The rows below come from a reading review of a proposed change to the comparator, an offset-cancelling
+preamplifier that stores its output offset on coupling capacitors while ``bl`` and ``top`` sit at ``vdd``. The
+reviewer had only the specification and the changed plan. The change is not built, so none of these rows is
+covered by a run yet; each fix goes into the plan before the comparator is redesigned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At ss, 16 rows, after a previous count of 2 or more: the DAC top plate resets to ``vdd`` while ``bl`` is
+       still low, so one preamplifier side is cut off and its output can only slew 76 mV of the 0.5 V it needs
+       in the 2.5 ns storage window; about 70 mV input-referred (4 counts) is stored. ``bl`` is not at ``vdd``
+       until edge 1 either.
+     - blocking
+     - Start the ``bl`` precharge with the top-plate reset after the last strobe, short the preamplifier
+       outputs over that time, release precharge and reset before the storage switches, and size the storage
+       time constant for 1 ns or less.
+     - not built
+   * - 28
+     - At ss, a trial of -3.75 counts followed by +0.25 count: the cut-off side's output is still 25 to 33 mV
+       (input-referred) off at the next strobe, 1.5 to 2 counts against the quarter count.
+     - serious
+     - Short the preamplifier outputs from the falling edge after each strobe until the DAC settles, or use
+       loads that never cut off.
+     - not built
+   * - 29
+     - The latch offset divided by a gain of about 5.5 is 4 to 5.7 mV at ss and sf (0.25 to 0.35 count), and
+       more from the ss figure; the follower's offset stays outside the loop.
+     - serious
+     - Size the latch pair from the ss figure (4 to 8 times the area) and hold the follower to 2.5 mV sigma.
+     - row ``offset_mismatch`` once built
+   * - 30
+     - NMOS storage switches to a 0.9 V reference have 0.72 V of gate drive against about 0.77 V of threshold
+       at ss, -20 C, 1.62 V, so the stored levels are never refreshed.
+     - blocking
+     - PMOS or CMOS switches and a reference taken from ``vdd`` with 0.4 V of overdrive at the cold low-supply
+       corners.
+     - not built
+   * - 31
+     - With the inputs at ``vdd`` the pair's Vds equals Vgs of the pair less Vgs of the diode load, near zero
+       at fs, -20 C, 1.62 V; the pair is in triode in storage and at counts 0 and 1, and the gain collapses.
+     - serious
+     - Resistor loads with a small designed drop, showing Vds of at least 0.2 V at that corner.
+     - not built
+   * - 32
+     - An always-on stage with its reference stack draws more than 3 uA in power-down at ff.
+     - serious
+     - Switch its tail and reference off in power-down.
+     - row ``standby_current`` once built

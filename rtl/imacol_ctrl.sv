@@ -1,6 +1,8 @@
 // imacol control logic
 
-module imacol_ctrl (
+module imacol_ctrl
+  import imacol_phase::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
@@ -33,36 +35,16 @@ module imacol_ctrl (
   output logic        cmp_clk
 );
 
-  // Decode one phase of the Johnson frame counter
-  function automatic logic phase_is(input logic [3:0] p, input int k);
-    case (k)
-      0: phase_is = ~p[3] & ~p[0];
-      1: phase_is = p[0] & ~p[1];
-      2: phase_is = p[1] & ~p[2];
-      3: phase_is = p[2] & ~p[3];
-      4: phase_is = p[3] & p[0];
-      5: phase_is = p[1] & ~p[0];
-      6: phase_is = p[2] & ~p[1];
-      default: phase_is = p[3] & ~p[2];
-    endcase
-  endfunction
-
-  logic gclk, stop;
-  logic sleep, sync1, sync2;
+  logic gclk, stop, sleep;
   logic [3:0] phase, phase_n;
-  logic frame_gate, frame_clk, count_gate, count_clk;
-  logic conv_r, wtype_r, mwrite_r, range16_r, replica_ok;
-  logic [15:0] act_r;
-  logic [3:0] waddr_r;
+  logic conv_r, wtype_r, mwrite_r, range16_r;
+  logic [15:0] act_r, row_sel, rep_sel;
+  logic wd_r;
   logic [3:0] q;
   logic top;
   logic init_b, arm, dac_arm, sen;
   logic read_end, read_lo, read_hi, write_main, write_rep;
-  logic [15:0] row_sel, rep_sel;
   logic [4:0] tsel;
-  logic [3:0] code;
-  logic full;
-  logic [4:0] result;
 
   // Stop the clock at the pin
   // Both sleep and en change only while clk is high, so the OR never glitches and parks gclk high.
@@ -71,89 +53,13 @@ module imacol_ctrl (
 
   sky130_fd_sc_hd__or2_4 clock_stop (.A(clk), .B(stop), .X(gclk));
 
-  // Power state
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      sync1 <= 1'b0;
-      sync2 <= 1'b0;
-    end else begin
-      sync1 <= en;
-      sync2 <= sync1;
-    end
+  // Sequence the frame
+  imacol_core core (.gclk, .rst_n, .en, .range16, .act, .we, .waddr, .wdata, .q, .top, .sleep, .phase,
+                    .phase_n, .conv_r, .wtype_r, .mwrite_r, .range16_r, .act_r, .row_sel, .rep_sel, .wd_r,
+                    .count, .valid, .fsync);
 
-  // Enter sleep at edge 1 of a frame that sampled en low; leave it once the synchroniser sees en.
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n)
-      sleep <= 1'b1;
-    else if (sleep)
-      sleep <= ~sync2;
-    else
-      sleep <= phase_is(phase, 0) & ~conv_r & ~wtype_r;
-
-  // Frame counter
-  // A Johnson code changes one bit an edge, so every phase window below decodes without hazards.
-  // Reset parks it in phase 7 so that the first edge after wake is edge 0.
-  always_ff @(posedge gclk or posedge sleep)
-    if (sleep)
-      phase <= 4'b1000;
-    else
-      phase <= {phase[2:0], ~phase[3]};
-
-  always_ff @(negedge gclk)
-    phase_n <= phase;
-
-  // Frame sync and clock gates
-  assign frame_gate = phase_is(phase, 7) & ~sleep;
-  assign count_gate = frame_gate & conv_r;
-  assign fsync = frame_gate;
-
-  sky130_fd_sc_hd__dlclkp_1 frame_clock (.CLK(gclk), .GATE(frame_gate), .GCLK(frame_clk));
-  sky130_fd_sc_hd__dlclkp_1 count_clock (.CLK(gclk), .GATE(count_gate), .GCLK(count_clk));
-
-  // Register the frame inputs at edge 0
-  always_ff @(posedge frame_clk or posedge sleep)
-    if (sleep) begin
-      conv_r   <= 1'b0;
-      wtype_r  <= 1'b0;
-      mwrite_r <= 1'b0;
-      wd       <= 1'b0;
-    end else begin
-      conv_r   <= en & ~we & replica_ok;
-      wtype_r  <= en & (we | ~replica_ok);
-      mwrite_r <= en & we & replica_ok;
-      wd       <= wdata;
-    end
-
-  always_ff @(posedge frame_clk) begin
-    act_r     <= act;
-    waddr_r   <= waddr;
-    range16_r <= range16;
-  end
-
-  // Replica set-up survives sleep
-  // The sleep term keeps D steady while the gate latch may still hold its power-up state.
-  always_ff @(posedge frame_clk or negedge rst_n)
-    if (!rst_n)
-      replica_ok <= 1'b0;
-    else
-      replica_ok <= replica_ok | (en & ~sleep);
-
-  // Deliver the result
-  assign code = range16_r ? q : {1'b0, q[3:1]};
-  assign full = range16_r ? &q & top : &q[3:1] & top;
-  assign result = full ? (range16_r ? 5'd16 : 5'd8) : {1'b0, code};
-
-  always_ff @(posedge count_clk or posedge sleep)
-    if (sleep)
-      count <= 5'd0;
-    else
-      count <= result;
-
-  always_ff @(posedge gclk or posedge sleep)
-    if (sleep)
-      valid <= 1'b0;
-    else
-      valid <= phase_is(phase, 7) & conv_r;
+  // Drive the write data
+  sky130_fd_sc_hd__buf_1 write_data (.A(wd_r), .X(wd));
 
   // Precharge and DAC reset
   // At edge 0 conv_r follows phase[3], since the gate latch delays frame_clk, so arm cannot pulse there.
@@ -179,13 +85,6 @@ module imacol_ctrl (
   sky130_fd_sc_hd__and3b_1 write_enable_main (.A_N(phase_n[1]), .B(phase[0]), .C(mwrite_r), .X(wen));
   sky130_fd_sc_hd__and3b_1 write_enable_rep (.A_N(phase_n[1]), .B(phase[0]), .C(wtype_r), .X(wenr));
 
-  // Select rows
-  always_comb
-    for (int i = 0; i < 16; i++) begin
-      row_sel[i] = waddr_r == 4'(i);
-      rep_sel[i] = row_sel[i] | ~mwrite_r;
-    end
-
   // Gate the wordlines
   for (genvar i = 0; i < 16; i++) begin : row
     logic read_pulse;
@@ -208,28 +107,9 @@ module imacol_ctrl (
   sky130_fd_sc_hd__and2_2 strobe (.A(gclk), .B(sen), .X(cmp_clk));
 
   // Successive approximation
-  // Cycle 0 loads the trial-1 code asynchronously, since rdy is the only clock of this register.
   assign init_b = phase[3] | phase[0];
 
-  always_ff @(posedge rdy or negedge init_b)
-    if (!init_b) begin
-      q   <= 4'b0111;
-      top <= 1'b0;
-    end else begin
-      for (int i = 3; i >= 0; i--)
-        if (tsel[i])
-          q[i] <= dec;
-        else if (i < 3 && tsel[i+1])
-          q[i] <= 1'b0;
-      if (tsel[4])
-        top <= dec;
-    end
-
-  // Drive the DAC
-  assign dac_b3 = dac_arm & q[3];
-  assign dac_b2 = dac_arm & q[2];
-  assign dac_b1 = dac_arm & q[1];
-  assign dac_b0 = dac_arm & (q[0] | ~range16_r);
-  assign dac_h  = dac_arm & range16_r;
+  imacol_sar sar (.rdy, .dec, .init_b, .tsel, .dac_arm, .range16(range16_r), .q, .top,
+                  .dac_b3, .dac_b2, .dac_b1, .dac_b0, .dac_h);
 
 endmodule

@@ -38,16 +38,42 @@ def scalar_name(port, index, width):
     return port if width == 1 else f"{port}{index}"
 
 
+def cosim_instance(cell_name, cell, ports, names, vvp):
+    """A d_cosim instance with its bridges; ports go in declaration order, each vector MSB first."""
+    label = re.sub(r"[^A-Za-z0-9_]", "_", cell_name.lstrip("\\$"))
+    nets = {"input": [], "output": []}
+    for port, info in ports.items():
+        bits = cell["connections"][port]
+        if any(bit in ("x", "z") for bit in bits):
+            sys.exit(f"spice_ports: {cell_name} port {port} is undriven")
+        for bit in reversed(bits):
+            nets[info["direction"]].append("vss" if bit == "0" else "vdd" if bit == "1" else names[bit])
+    digital = {direction: [f"{label}_{direction[0]}{index}" for index in range(len(found))]
+               for direction, found in nets.items()}
+    return [
+        f"* {cell['type']} runs in Icarus: {len(nets['input'])} inputs, {len(nets['output'])} outputs",
+        f"a{label}_in [{' '.join(nets['input'])}] [{' '.join(digital['input'])}] {label}_adc",
+        f"a{label} [{' '.join(digital['input'])}] [{' '.join(digital['output'])}] {label}_core",
+        f"a{label}_out [{' '.join(digital['output'])}] [{' '.join(nets['output'])}] {label}_dac",
+        f".model {label}_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)",
+        f'.model {label}_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.3n',
+        f".model {label}_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p)",
+    ]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("json_netlist")
     parser.add_argument("spice_out")
     parser.add_argument("--top", default="imacol_ctrl")
     parser.add_argument("--subckt", default="ctrl")
+    parser.add_argument("--cosim", metavar="MODULE=VVP",
+                        help="run the black-box MODULE in Icarus through d_cosim, from the compiled VVP")
     parser.add_argument("--cells", default=os.path.join(
-        os.environ.get("PDK_ROOT", "/opt/pdk"),
-        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+        os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
     args = parser.parse_args()
+    if not os.path.isfile(args.cells):
+        sys.exit(f"spice_ports: no kit cell netlist at {args.cells}; set PDK_ROOT")
 
     print(f"spice_ports: reading {args.json_netlist}")
     module = json.load(open(args.json_netlist))["modules"][args.top]
@@ -84,8 +110,15 @@ def main():
     lines.append(f".subckt {args.subckt} vdd vss " + " ".join(ports))
     usage = Counter()
     constants = 0
+    cosim = dict([args.cosim.split("=", 1)]) if args.cosim else {}
     for cell_name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
+        if kind in cosim:
+            box = json.load(open(args.json_netlist))["modules"][kind]["ports"]
+            lines += cosim_instance(cell_name, cell, box, names, cosim[kind])
+            usage[kind] += 1
+            cell_devices[kind] = 0
+            continue
         if kind not in cell_pins:
             sys.exit(f"spice_ports: {kind} is not a kit cell")
         nodes = []

@@ -1,6 +1,7 @@
 # Generated netlists and stimuli match their generators
 
 import filecmp
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -34,13 +35,21 @@ def test_top_level_is_current():
 def test_expected_counts_follow_the_written_weights():
     sys.path.insert(0, str(ROOT / "benches"))
     import make_stimulus
-    host, _ = make_stimulus.counts(16)
-    assert host.codes == list(range(17)) + [14, 0, 1, 0]
-    assert host.weights == [0 if row in (5, 10) else 1 for row in range(16)]
-    host, _ = make_stimulus.counts(8)
-    assert host.codes == list(range(9)) + [6, 6, 0, 1, 0]
-    # rows 8 to 15 keep their power-up weights in the 8-row run
-    assert host.weights[8:] == [row % 2 for row in range(8, 16)]
+    for rows, zeros in ((16, (5, 10)), (8, (2, 5))):
+        host, _ = make_stimulus.counts(rows)
+        # every count once, not in rising order, from the weights as written
+        assert sorted(host.codes) == list(range(rows + 1))
+        assert host.codes != sorted(host.codes)
+        assert [row for row in range(rows) if not host.weights[row]] == list(zeros)
+        assert len(host.writes) == 3
+        # replay the frames against the power-up weights
+        weights, expected = list(host.initial), []
+        for we, waddr, wdata, act in host.log:
+            if we:
+                weights[waddr] = wdata
+            else:
+                expected.append(sum(weights[row] for row in range(rows) if act >> row & 1))
+        assert expected == host.codes
 
 
 def test_wake_counts_differ_from_frame_to_frame():
@@ -65,3 +74,19 @@ def test_margin_deck_pulses_only_the_rows_of_its_range():
     assert idle == "{vdd}"
     assert active == "{lower}"
     assert params["lower"] == "{rows > 12 ? 0 : vdd}"
+
+
+def test_no_file_names_the_kit_install_folder():
+    """Every deck and script takes the kit from PDK_ROOT, so make runs wherever the kit lies."""
+    folder = os.environ.get("PDK_ROOT", "")
+    assert folder, "PDK_ROOT is not set"
+    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert tracked, "git lists no files"
+    named = [path for path in tracked if (ROOT / path).is_file() and folder in (ROOT / path).read_text(errors="replace")]
+    assert named == []
+
+
+def test_sar_probes_are_current():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import make_sar_probes
+    assert make_sar_probes.netlist() == (ROOT / "benches/sar_probes.sp").read_text()

@@ -149,6 +149,12 @@ def test_cell_margin_is_the_weaker_state_in_either_order():
     assert measure.cell_margin(VIN, right, left) == pytest.approx(0.6, abs=2e-3)
 
 
+def test_state_margins_keep_their_order():
+    left, right = inverter(VIN, 0.6), inverter(VIN, 1.0)
+    assert measure.state_margins(VIN, left, right) == pytest.approx((1.0, 0.6), abs=2e-3)
+    assert measure.state_margins(VIN, right, left) == pytest.approx((0.6, 1.0), abs=2e-3)
+
+
 def test_read_disturb_lowers_the_margin():
     left, right = inverter(VIN, 0.6, low=0.3), inverter(VIN, 1.0)
     assert measure.noise_margin(VIN, left, right) == pytest.approx(0.7, abs=2e-3)
@@ -198,3 +204,77 @@ def test_anderson_darling_tells_normal_from_skewed():
 def test_anderson_darling_rejects_constant_data():
     with pytest.raises(measure.MeasureError):
         measure.anderson_darling([2.0] * 10)
+
+
+# Bitline level against the DAC span
+
+def level_case(levels, low=1.4):
+    """Held bitline levels, one frame each, with the strobe 5 ns into every frame."""
+    time = np.arange(0, 40e-9 * len(levels), 10e-12)
+    frames = [40e-9 * index for index in range(len(levels))]
+    bitline = np.full_like(time, VDD)
+    for start, level in zip(frames, levels):
+        bitline[(time >= start + 2e-9) & (time < start + 40e-9)] = level
+    return time, frames, bitline, np.full_like(time, low), [start + 5e-9 for start in frames]
+
+
+def test_level_error_reads_counts_of_the_span():
+    # span 0.4 V over 16 rows, 25 mV a count: 4.5 counts down where 4 are true, 7.75 where 8 are
+    time, frames, bitline, reference, strobes = level_case([VDD - 0.1125, VDD - 0.19375])
+    errors = measure.level_error(time, strobes, bitline, reference, frames, [4, 8], 16, VDD)
+    assert errors == pytest.approx([0.5, -0.25], abs=1e-3)
+
+
+def test_level_error_scales_with_the_range():
+    time, frames, bitline, reference, strobes = level_case([VDD - 0.1125])
+    assert measure.level_error(time, strobes, bitline, reference, frames, [2], 8, VDD) == pytest.approx([0.25], abs=1e-3)
+
+
+def test_level_error_needs_a_strobe_and_a_count_per_frame():
+    time, frames, bitline, reference, strobes = level_case([VDD - 0.1, VDD - 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.level_error(time, strobes, bitline, reference, frames, [4], 16, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.level_error(time, strobes[:1], bitline, reference, frames, [4, 8], 16, VDD)
+
+
+# SAR register capture
+
+DELAYS = [20e-12 + 60e-12 * k for k in range(6)]
+
+
+def test_capture_slack_is_the_last_probe_of_the_unbroken_run():
+    # trial 2 changes the flops; probes 0 to 3 take it, probe 4 misses, probe 5 takes it by chance
+    decisions = [0, 1, 1, 0, 0]
+    probes = [[0] * 6, [1, 1, 1, 1, 0, 1], [1] * 6, [0] * 6, [0] * 6]
+    assert measure.capture_slack(decisions, probes, DELAYS) == pytest.approx(DELAYS[3])
+
+
+def test_capture_slack_takes_the_worst_trial_in_either_order():
+    early = [[1, 1, 0, 0, 0, 0], [0] * 6]
+    late = [[1] * 6, [0, 0, 0, 0, 1, 1]]
+    assert measure.capture_slack([1, 0], early, DELAYS) == pytest.approx(DELAYS[1])
+    assert measure.capture_slack([1, 0], late, DELAYS) == pytest.approx(DELAYS[3])
+    assert measure.capture_slack([1, 0], [late[0], early[1]], DELAYS) == pytest.approx(DELAYS[5])
+    assert measure.capture_slack([1, 0], [early[0], late[1]], DELAYS) == pytest.approx(DELAYS[1])
+
+
+def test_capture_slack_goes_negative_when_no_probe_takes_it():
+    assert measure.capture_slack([1], [[0] * 6], DELAYS) < 0
+
+
+def test_capture_slack_fails_without_a_changing_trial_or_with_short_input():
+    with pytest.raises(measure.MeasureError, match="never timed"):
+        measure.capture_slack([0, 0], [[0] * 6, [0] * 6], DELAYS)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_slack([1, 0], [[1] * 6], DELAYS)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_slack([1], [[1] * 5], DELAYS)
+
+
+def test_levels_between_the_rails_fail():
+    time = np.arange(0, 10e-9, 10e-12)
+    wave = np.where(time > 5e-9, VDD, 0.0)
+    assert measure.levels_before(time, wave, [4e-9, 8e-9], VDD) == [0, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.levels_before(time, np.full_like(time, VDD / 2), [4e-9], VDD)

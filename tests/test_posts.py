@@ -31,3 +31,9 @@ def test_frames_must_follow_fsync():
     counts_post.frames_in_step(time, fsync, [40e-9, 80e-9], 1.8)
     with pytest.raises(measure.MeasureError, match="out of step"):
         counts_post.frames_in_step(time, fsync, [45e-9], 1.8)
+
+
+def test_sar_sequence_without_its_table_fails(tmp_path):
+    import sar_post
+    with pytest.raises(measure.MeasureError):
+        sar_post.figures(tmp_path, 1.8)

@@ -9,7 +9,7 @@ import tempfile
 
 import numpy as np
 
-KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined/sky130.lib.spice")
 SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.62, "fs": 1.98}
 TEMPERATURE = {"tt": 25, "ss": -20, "ff": 85, "sf": -20, "fs": 85}
 
@@ -145,6 +145,9 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(SUPPLY))
     parser.add_argument("--out", default="build/tables")
     args = parser.parse_args()
+    if not os.path.isfile(KIT_LIB):
+        print(f"error: no kit library at {KIT_LIB}; set PDK_ROOT", file=sys.stderr)
+        return 1
     os.makedirs(args.out, exist_ok=True)
     try:
         with tempfile.TemporaryDirectory() as workdir:

@@ -1,0 +1,133 @@
+// imacol frame sequencer and registers
+
+`timescale 1ns / 1ps
+
+module imacol_core
+  import imacol_phase::*;
+(
+  input  logic        gclk,
+  input  logic        rst_n,
+  input  logic        en,
+  input  logic        range16,
+  input  logic [15:0] act,
+  input  logic        we,
+  input  logic [3:0]  waddr,
+  input  logic        wdata,
+  input  logic [3:0]  q,
+  input  logic        top,
+  output logic        sleep,
+  output logic [3:0]  phase,
+  output logic [3:0]  phase_n,
+  output logic        conv_r,
+  output logic        wtype_r,
+  output logic        mwrite_r,
+  output logic        range16_r,
+  output logic [15:0] act_r,
+  output logic [15:0] row_sel,
+  output logic [15:0] rep_sel,
+  output logic        wd_r,
+  output logic [4:0]  count,
+  output logic        valid,
+  output logic        fsync
+);
+
+  logic sync1, sync2;
+  logic frame_gate, frame_clk, count_gate, count_clk;
+  logic replica_ok;
+  logic [3:0] waddr_r;
+  logic [3:0] code;
+  logic full;
+  logic [4:0] result;
+
+  // Power state
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      sync1 <= 1'b0;
+      sync2 <= 1'b0;
+    end else begin
+      sync1 <= en;
+      sync2 <= sync1;
+    end
+
+  // Enter sleep at edge 1 of a frame that sampled en low; leave it once the synchroniser sees en.
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n)
+      sleep <= 1'b1;
+    else if (sleep)
+      sleep <= ~sync2;
+    else
+      sleep <= phase_is(phase, 0) & ~conv_r & ~wtype_r;
+
+  // Frame counter
+  // A Johnson code changes one bit an edge, so every phase window decodes without hazards.
+  // Reset parks it in phase 7 so that the first edge after wake is edge 0.
+  always_ff @(posedge gclk or posedge sleep)
+    if (sleep)
+      phase <= 4'b1000;
+    else
+      phase <= {phase[2:0], ~phase[3]};
+
+  always_ff @(negedge gclk)
+    phase_n <= phase;
+
+  // Frame sync and clock gates
+  assign frame_gate = phase_is(phase, 7) & ~sleep;
+  assign count_gate = frame_gate & conv_r;
+  assign fsync = frame_gate;
+
+  sky130_fd_sc_hd__dlclkp_1 frame_clock (.CLK(gclk), .GATE(frame_gate), .GCLK(frame_clk));
+  sky130_fd_sc_hd__dlclkp_1 count_clock (.CLK(gclk), .GATE(count_gate), .GCLK(count_clk));
+
+  // Register the frame inputs at edge 0
+  always_ff @(posedge frame_clk or posedge sleep)
+    if (sleep) begin
+      conv_r   <= 1'b0;
+      wtype_r  <= 1'b0;
+      mwrite_r <= 1'b0;
+      wd_r     <= 1'b0;
+    end else begin
+      conv_r   <= en & ~we & replica_ok;
+      wtype_r  <= en & (we | ~replica_ok);
+      mwrite_r <= en & we & replica_ok;
+      wd_r     <= wdata;
+    end
+
+  always_ff @(posedge frame_clk) begin
+    act_r     <= act;
+    waddr_r   <= waddr;
+    range16_r <= range16;
+  end
+
+  // Replica set-up survives sleep
+  // The sleep term keeps D steady while the gate latch may still hold its power-up state.
+  always_ff @(posedge frame_clk or negedge rst_n)
+    if (!rst_n)
+      replica_ok <= 1'b0;
+    else
+      replica_ok <= replica_ok | (en & ~sleep);
+
+  // Select rows
+  always_comb
+    for (int i = 0; i < 16; i++) begin
+      row_sel[i] = waddr_r == 4'(i);
+      rep_sel[i] = row_sel[i] | ~mwrite_r;
+    end
+
+  // Deliver the result
+  assign code = range16_r ? q : {1'b0, q[3:1]};
+  assign full = range16_r ? &q & top : &q[3:1] & top;
+  assign result = full ? (range16_r ? 5'd16 : 5'd8) : {1'b0, code};
+
+  always_ff @(posedge count_clk or posedge sleep)
+    if (sleep)
+      count <= 5'd0;
+    else
+      count <= result;
+
+  always_ff @(posedge gclk or posedge sleep)
+    if (sleep)
+      valid <= 1'b0;
+    else
+      valid <= phase_is(phase, 7) & conv_r;
+
+endmodule

@@ -40,43 +40,105 @@ being written by it.
 ## Results
 
 Unless a line says otherwise, every figure below comes from one `signoff run signoff/imacol.toml` on
-2026-12-25 (the run after the Gear, bitline-load and DAC-reset changes of the design notes), simulated from the
-schematic: no block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+2026-12-25 (the run after the SAR register change of the design notes), simulated from the schematic: no block
+is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The 8-row `counts`
+figures come from `signoff sim` runs of that bench at each corner on the same day, after the stimulus fix of the
+design notes. `counts` and `wake` simulate the logic in its mixed-signal view (see below); every other bench
+simulates it as transistors.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Count error, typical, 16-row range | at most 0.5 count | 0 | tt | met |
-| Count error, every corner, both ranges | at most 1 count | 0 at tt, sf, fs; 1 at ff (16 rows); 4 at ss (16 rows), 2 at ss (8 rows) | all | missed at ss |
+| Count error, every corner, both ranges | at most 1 count | 0 | every corner, both ranges | met |
 | Code pairs out of order | at most 0 | 0 | every corner, both ranges | met |
 | Bitcells flipped by the pattern run | at most 0 | 0 | every corner, both ranges | met |
-| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 400.7 mV, 16 rows | sf, 2 mismatch samples | met |
-| Read margin in the 8-row range | at least 40 mV | 400.8 mV | sf, 2 samples; from the CI run that followed, after the margin bench fix of the design notes | met |
-| Enable to first correct count | at most 120 ns | 59.3 to 59.5 ns; 99.5 ns at sf (16 rows); 219.6 ns at ss | all | missed at ss |
-| Active power at 25 MS/s | at most 400 uW | 472.3 uW (16 rows), 423.8 uW (8 rows) | tt | missed |
+| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 400.7 mV (each state apart: 405.6 and 395.9 mV) | sf, 16 rows, 2 mismatch samples | met |
+| Enable to first correct count | at most 120 ns | 59.5 ns; 99.6 ns at ss (both ranges) and sf (16 rows) | all | met |
+| Active power at 25 MS/s | at most 400 uW | 478.7 uW (16 rows), 428.0 uW (8 rows) | tt | missed |
 | Power-down current | at most 3 uA | 1.94 uA | ff | met |
 | Follower phase margin with the DAC load | at least 60 deg | 71.1 deg | ss (worst) | met |
 | Model against the transistors | at most 0.25 count | not measured | | model not built |
-| Read margin against its normal fit, A*2 | at most 1.035 | 0.45 | sf (worst) | met |
-| Count of the frame that completes as `en` falls | 0 | 0; 1 at ss | all | missed at ss |
-| `vwl` above its settled level | at most 10 mV | 59.8 mV over the run (25.8 at best), 7.8 to 11.8 mV over write frames | all | missed |
+| Read margin against its normal fit, A*2 | at most 1.035 | 0.45 (each state apart: 0.76 and 0.58) | sf (worst) | met |
+| Count of the frame that completes as `en` falls | 0 | 0 | every corner, both ranges | met |
+| Held bitline against the DAC span | at most 0.25 count | 0.25 at tt, 0.37 at ss and ff, 0.32 at fs, 0.21 at sf (16 rows); 0.10 to 0.23 (8 rows) | all | missed |
+| `vwl` above its settled level | at most 10 mV | 23.6 to 60.2 mV over the run | all | missed |
 | Wordline rise, 32 at once | at most 0.3 ns | 0.185 ns | ss (worst of ss, sf) | met |
 | `vwl` settled after power-down | at most 30 ns | 27.9 ns | ss (worst) | met |
 | Follower offset over the replica window | at most 2.5 mV | 11.7 mV (7.5 at tt) | sf (worst) | missed |
 | DAC error after the worst step, 45 % clock | at most 2.5 mV | 2.31 mV | ss | met |
 | Wrong comparator decisions at a quarter count | 0 | 0 | every corner | met |
 | Comparator ready after its decision | at least 300 ps | 340 ps | ff (worst) | met |
+| Wrong decisions through a conversion, both orders | 0 | 0 | every corner | met |
+| SAR register bits that differ from the decision | 0 | 0 | every corner | met |
+| Delay `dec` could add and still be taken | at least 150 ps | 388 ps | ff (worst; 635 ps at ss) | met |
+| 8-row swing against 16-row swing | at most 5 % | 20.7 % at tt, up to 30.8 % at ff | all | missed |
+| Comparator and follower random offset, sigma | at most 0.25 count | 0.54 at tt, 1.03 at ss, 0.89 at sf | 2 samples | missed |
 
-CPU time of that run, one thread a run: `counts` 10 runs, 17 780 s in all (longest 2 398 s); `wake` 10 runs,
-5 571 s; `power` 2 runs, 1 212 s; `standby` 228 s; `margin` 20 runs, about 3 100 s; the block benches under
-800 s together. The `spec` check took 3 718 s of wall time with 8 runs at once, against an aim of 30 minutes
-for the whole of CI; `.ci/run` prints its own wall time at the end.
+The offset row's figures come from `signoff sim` runs of `comparator_offset` at tt, ss and sf with seeds 1 and 2
+on 2026-12-25; the sign-off run that follows the change holds it at every corner.
+
+The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts:
+
+| Range | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 16 rows | 0.32 | 0.06 | 0.09 | 0.38 | 0.23 |
+| 8 rows | 0.40 | 0.40 | 0.25 | 0.40 | 0.32 |
+
+`follower_dc` also prints the offset in 16-row counts as if the full-count level sat at each point of its window
+(`offset_max_count`), since the bench holds no column to set the corner's own swing.
+
+### Mismatch
+
+Outside CI, `make mismatch` runs the follower, cell and rail mismatch benches at tt, ss and sf with seeds 1 and
+2. Figures from `signoff sim` runs of those benches on 2026-12-25:
+
+| Figure | tt | ss | sf |
+|---|---|---|---|
+| Comparator offset sigma, mV (32 instances) | 16.2 / 17.8 | 24.1 / 25.8 | 26.1 / 28.4 |
+| Follower offset sigma, mV (40 instances) | 3.5 / 3.9 | 2.4 / 2.9 | 3.6 / 4.0 |
+| Cell discharge spread within a rail, % (96 cells) | 9.4 / 8.5 | 10.4 / 9.8 | 10.6 / 9.7 |
+| `vwl` sigma, mV (12 rails) | 9.2 / 9.1 | 9.0 / 8.8 | 9.4 / 9.2 |
+| 16-row full-count swing over rails, mV | 324 to 558 | 210 to 378 | 258 to 486 |
+
+### CPU time
+
+Time of each bench in that sign-off run, one thread a run and six runs at once, summed over its runs (wall time
+of each run, on a machine that other simulations shared for part of the time): `counts` 10 runs, 8 286 s
+(longest 1 088 s, a 16-row run; the 8-row reruns took 674 to 717 s of ngspice analysis each); `wake` 10 runs,
+5 042 s; `margin` 20 runs, 4 997 s; `power` 2 runs, 1 615 s; `level` 5 runs, 1 100 s; `sar_sequence` 5 runs,
+691 s; `wl_bias_settle` 399 s; `standby` 309 s; `wl_edge` 250 s; `comparator_decide` 143 s; the rest under
+40 s. `comparator_offset`, added after that run, took 267 to 298 s a run at tt, ss and sf, and runs 10 times.
+The whole run took 3 898 s in its `spec` check and 65 minutes of wall time at `-j 6`, against an aim of 30
+minutes for the whole of CI; `.ci/run` prints its own wall time at the end.
+
+### Active power by block
+
+`make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
+supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
+`active_uw` exactly. Figures from that target on 2026-12-25, in uW:
+
+| Block | 16 rows | 8 rows | Plan budget |
+|---|---|---|---|
+| Logic | 197.0 | 173.7 | 170 |
+| Follower | 104.2 | 103.1 | 80 |
+| Wordline rail (`wl_bias`) | 60.9 | 55.6 | 30 with the drivers |
+| Wordline and write drivers | 34.7 | 17.5 | |
+| Comparator | 33.3 | 28.4 | 30 |
+| Bias mirrors, `ibias` pin included | 17.9 | 17.9 | 20 |
+| DAC | 17.4 | 14.4 | 5 |
+| Columns with precharge | 13.4 | 17.1 | 20 |
+| Total | 478.7 | 427.9 | 355 |
+
+The logic's branch includes the charge of the driver and DAC gate inputs, and the rail's includes the
+wordlines' charge. The follower's 60 uA tail is set by the DAC's settling at ss (design notes); a 40 uA tail
+leaves 8.8 mV at the strobe against 2.5 mV.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
 ## Setting up
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and pytest, and
-the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
+You need the SKY130 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus
+Verilog, Yosys with `read_slang`, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
 off. Two commands set everything up on a fresh machine and check it:
 
 ```
@@ -86,6 +148,17 @@ make test     # the measurement tests
 
 `make signoff` runs every check of `signoff/imacol.toml` at every corner; `.ci/run` does the same from a clean
 clone and prints `signoff/pending`.
+
+## Simulating the logic
+
+The control logic is synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistors in the
+`power`, `standby` and `sar_sequence` benches. The whole-column `counts` and `wake` benches use a mixed-signal
+view of the same logic: the frame sequencer (`imacol_core`: frame counter, power state, input and count
+registers) runs in Icarus Verilog through ngspice's `d_cosim`, and every gate that drives an analog block (clock
+stop, wordline gates, precharge and DAC controls, strobe and the SAR register) stays as transistors. `make logic`
+builds both views (`build/ctrl.spice`, `build/ctrl_mixed.spice` with `build/ctrl_core.vvp`). The bridges give the
+sequencer's outputs a fixed 0.3 ns delay and 50 ps edges, and an unknown level is driven low; ngspice's
+tighter time-step control for XSPICE devices is set back to its analog value (`xtrtol`).
 
 ## Ports
 
@@ -113,9 +186,10 @@ column then powers down with the clock parked at the pin.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block; `imacol.sp` is typed out by `make_imacol.py` |
-| `rtl/` | `imacol_ctrl.sv`, the Yosys script and the SPICE writer for the synthesised logic |
+| `rtl/` | the control logic (`imacol_ctrl.sv` with the frame sequencer `imacol_core.sv` and the SAR register `imacol_sar.sv`), the Yosys script and the SPICE writer |
 | `benches/` | ngspice decks, their stimulus generators and the measurement code |
 | `tools/` | the gm/ID and delay table generator used for sizing |
 | `signoff/` | the locked limits, the configuration and `pending` |
+| `benches/sweeps.toml` | benches that `make` runs outside CI (`make power-split`) |
 | `tests/` | pytest tests; `cases/` holds inputs the project wrote |
 | `doc/` | design review table and design notes |
