@@ -43,8 +43,8 @@ Unless a line says otherwise, every figure below comes from one `signoff run sig
 2026-12-25 (the run after the SAR register change of the design notes), simulated from the schematic: no block
 is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The 8-row `counts`
 figures come from `signoff sim` runs of that bench at each corner on the same day, after the stimulus fix of the
-design notes. `counts` and `wake` simulate the logic in its mixed-signal view (see below); every other bench
-simulates it as transistors.
+design notes. `counts` and `wake` simulate the logic in its mixed-signal view (see below); `power`, `standby` and
+`sar_sequence` simulate it as transistors, and the block benches hold no logic.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -71,11 +71,11 @@ simulates it as transistors.
 | Wrong decisions through a conversion, both orders | 0 | 0 | every corner | met |
 | SAR register bits that differ from the decision | 0 | 0 | every corner | met |
 | Delay `dec` could add and still be taken | at least 150 ps | 388 ps | ff (worst; 635 ps at ss) | met |
-| 8-row swing against 16-row swing | at most 5 % | 20.7 % at tt, up to 30.8 % at ff | all | missed |
-| Comparator and follower random offset, sigma | at most 0.25 count | 0.54 at tt, 1.03 at ss, 0.89 at sf | 2 samples | missed |
+| 8-row swing against 16-row swing | at most 5 % | 20.7 % at tt, up to 32.9 % at fs | all | missed |
+| Comparator and follower random offset, sigma | at most 0.25 count | 0.54 and 0.59 at tt, 0.92 and 0.95 at ss, 0.42 to 0.82 at ff, sf and fs | 2 samples at every corner | missed |
 
-The offset row's figures come from `signoff sim` runs of `comparator_offset` at tt, ss and sf with seeds 1 and 2
-on 2026-12-25; the sign-off run that follows the change holds it at every corner.
+The offset row was added after that run; its figures, and the swing row's at fs, come from the `.ci/run` of
+the same change on a clean clone that day, which also read every 8-row count exactly at every corner.
 
 The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts:
 
@@ -108,8 +108,9 @@ of each run, on a machine that other simulations shared for part of the time): `
 5 042 s; `margin` 20 runs, 4 997 s; `power` 2 runs, 1 615 s; `level` 5 runs, 1 100 s; `sar_sequence` 5 runs,
 691 s; `wl_bias_settle` 399 s; `standby` 309 s; `wl_edge` 250 s; `comparator_decide` 143 s; the rest under
 40 s. `comparator_offset`, added after that run, took 267 to 298 s a run at tt, ss and sf, and runs 10 times.
-The whole run took 3 898 s in its `spec` check and 65 minutes of wall time at `-j 6`, against an aim of 30
-minutes for the whole of CI; `.ci/run` prints its own wall time at the end.
+The whole run took 3 898 s in its `spec` check and 65 minutes of wall time at `-j 6`. `.ci/run` of the same
+change on a clean clone, with `comparator_offset` added, took 2 616 s of wall time on 8 cores, against an aim of
+30 minutes.
 
 ### Active power by block
 
