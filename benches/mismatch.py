@@ -120,6 +120,8 @@ def wrdata(name, vectors, per_line=40):
     return lines
 
 
+CONTROL_START = [".control", "set wr_vecnames", "set wr_singlescale"]
+CONTROL_END = ["rusage totcputime", ".endc", "", ".end", ""]
 REPLICA_VECTORS = ["v(vdd)", "v(blrep)", "v(vwl)"]
 
 
@@ -224,17 +226,11 @@ def comparator_deck(count=COMPARATORS):
                     f"v(xc{index}.ap)", f"v(xc{index}.am)"]
     lines += [".save " + " ".join(REPLICA_VECTORS + vectors), ""]
     lines += [
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
+        *CONTROL_START,
         f"tran 20p {RAMP_DOWN[1]:g}n",
         "wrdata replica.dat " + " ".join(REPLICA_VECTORS),
         *wrdata("comparator", vectors),
-        "rusage totcputime",
-        ".endc",
-        "",
-        ".end",
-        "",
+        *CONTROL_END,
     ]
     return "\n".join(lines)
 
@@ -268,9 +264,7 @@ def follower_deck(count=FOLLOWERS):
     vectors = [f"v(vfull{index})" for index in range(count)]
     lines += [
         "",
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
+        *CONTROL_START,
         "",
         "* offsets at the window's ends and middle",
         "op",
@@ -284,11 +278,7 @@ def follower_deck(count=FOLLOWERS):
         "* count steps from the replica column",
         f"tran 20p {SAMPLE8 + 0.5:g}n",
         "wrdata replica.dat " + " ".join(REPLICA_VECTORS),
-        "rusage totcputime",
-        ".endc",
-        "",
-        ".end",
-        "",
+        *CONTROL_END,
     ]
     return "\n".join(lines)
 
@@ -331,9 +321,7 @@ def cell_deck(groups=CELL_GROUPS):
     ]
     currents = [f"i(vbl{group}_{cell})" for group in range(groups) for cell in range(2 * ROWS)]
     lines += [
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
+        *CONTROL_START,
         "",
         "* full-count level and count steps from the replica column",
         f"tran 20p {SAMPLE8 + 0.5:g}n",
@@ -344,11 +332,7 @@ def cell_deck(groups=CELL_GROUPS):
         "alter vhold dc = bl_full_v",
         f"tran 20p {SAMPLE16:g}n",
         *wrdata("cells", ["v(blhold)"] + currents),
-        "rusage totcputime",
-        ".endc",
-        "",
-        ".end",
-        "",
+        *CONTROL_END,
     ]
     return "\n".join(lines)
 
@@ -365,16 +349,10 @@ def rail_deck(count=RAILS):
         lines += replica(str(index))
     vectors = ["v(vdd)"] + [f"v({node}{index})" for index in range(count) for node in ("blrep", "vwl")]
     lines += [
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
+        *CONTROL_START,
         f"tran 20p {SAMPLE8 + 0.5:g}n",
         *wrdata("rails", vectors),
-        "rusage totcputime",
-        ".endc",
-        "",
-        ".end",
-        "",
+        *CONTROL_END,
     ]
     return "\n".join(lines)
 

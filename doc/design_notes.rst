@@ -192,7 +192,8 @@ Follower offset, second attempt
 A seeded search over 60 follower sizings (pair and mirror lengths, tail, mirror ratio) found no five-transistor
 follower under 3.6 mV worst-corner offset that still settles the DAC within 2.5 mV at ss: a longer mirror lowers
 the offset and slows the settling. A mirror output device 6 % wider than its diode centred the offset, 3.5 mV at
-tt and 8.0 mV at sf (``follower_dc``), with the DAC settling to 2.45 mV at ss. It shifts ``vfull`` by about
+tt and 8.0 mV at sf (``follower_dc``, ``signoff sim`` at every corner, 2026-12-25), with the DAC settling to
+2.45 mV at ss. It shifts ``vfull`` by about
 4 mV at tt, which moves the conversion gain by about 0.17 count at 16 on top of the level errors above, so it is
 held back with them. The row stays open.
 

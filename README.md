@@ -77,7 +77,8 @@ design notes. `counts` and `wake` simulate the logic in its mixed-signal view (s
 The offset row was added after that run; its figures, and the swing row's at fs, come from the `.ci/run` of
 the same change on a clean clone that day, which also read every 8-row count exactly at every corner.
 
-The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts:
+The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts, from
+the same schematic runs (the 8-row row from the reruns after the stimulus fix):
 
 | Range | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -90,7 +91,7 @@ The smallest decision margin of a conversion, the distance between `bl` and the 
 ### Mismatch
 
 Outside CI, `make mismatch` runs the follower, cell and rail mismatch benches at tt, ss and sf with seeds 1 and
-2. Figures from `signoff sim` runs of those benches on 2026-12-25:
+2. Figures from `signoff sim` runs of those benches on 2026-12-25 on the schematic, the comparator's from `comparator_offset`, seed 1 / seed 2:
 
 | Figure | tt | ss | sf |
 |---|---|---|---|
@@ -116,7 +117,8 @@ change on a clean clone, with `comparator_offset` added, took 2 616 s of wall ti
 
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
-`active_uw` exactly. Figures from that target on 2026-12-25, in uW:
+`active_uw` exactly. Figures from that target on 2026-12-25, simulated from the schematic with the logic as
+transistors, in uW:
 
 | Block | 16 rows | 8 rows | Plan budget |
 |---|---|---|---|
