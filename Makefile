@@ -7,7 +7,7 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spic
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/imacol_phase.sv rtl/imacol_sar.sv rtl/imacol_core.sv rtl/imacol_ctrl.sv
 
-.PHONY: all logic tables generated sim test signoff power-split mismatch clean
+.PHONY: all logic tables generated sim test signoff power-split mismatch mismatch-column crossings clean
 
 all: logic tables sim
 
@@ -71,6 +71,20 @@ mismatch: logic
 	$(SIGNOFF) sim benches/sweeps.toml follower_offset cell_spread rail_spread --corner tt,ss,sf --samples 2 -j 4 --out build/mismatch > build/mismatch.log 2>&1 || true
 	@cat build/mismatch.log
 	@grep -q "follower_offset" build/mismatch.log || { echo "the mismatch benches did not run (build/mismatch.log)"; exit 1; }
+
+# The whole column at tt in the 16-row range with two mismatch samples (about 35 CPU minutes)
+mismatch-column: logic
+	$(SIGNOFF) sim signoff/imacol.toml counts --corner tt --at rows=16 --samples 2 -j 2 --out build/mismatch-column > build/mismatch-column.log 2>&1 || true
+	@cat build/mismatch-column.log
+	@test "$$(grep -c "decision_margin_count=" build/mismatch-column.log)" -eq 2 || { echo "the two mismatch runs did not both run (build/mismatch-column.log)"; exit 1; }
+
+# Each block's shortest bench at the crossings of the ranges (about 40 CPU minutes)
+CROSSINGS := ss_hv,ff_lv,ff_rc_high,ss_rc_low
+crossings: logic
+	$(SIGNOFF) sim benches/crossings.toml follower_dc follower_loop dac_settle wl_edge wl_bias_settle comparator_decide sar_sequence --corner $(CROSSINGS) -j 2 --out build/crossings > build/crossings.log 2>&1 || true
+	$(SIGNOFF) sim benches/crossings.toml margin --corner $(CROSSINGS) --at rows=16 --samples 2 -j 2 --out build/crossings-margin >> build/crossings.log 2>&1 || true
+	@cat build/crossings.log
+	@grep -q "sar_sequence" build/crossings.log || { echo "the crossing runs did not run (build/crossings.log)"; exit 1; }
 
 test: logic
 	$(PYTHON) -m pytest -q tests

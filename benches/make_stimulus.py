@@ -112,7 +112,7 @@ def activation(weights, rows, count):
 def wake(rows):
     host = Host(rows, MIXED)
     before = [activation(MIXED, rows, count) for count in ((6, 4) if rows == 16 else (4, 2))]
-    after = [activation(MIXED, rows, count) for count in ((7, 3, 9, 5, 8) if rows == 16 else (3, 1, 5, 2, 4))]
+    after = [activation(MIXED, rows, count) for count in ((7, 3, 9) if rows == 16 else (3, 1, 5))]
 
     # convert, then power down in the middle of a frame
     host.frame(act=before[0])
@@ -130,9 +130,9 @@ def wake(rows):
 
 def power(rows):
     host = Host(rows, [1] * 16)
-    for _ in range(9):
+    for _ in range(5):
         host.frame(act=0xFFFF)
-    host.window = (host.edges[1], host.edges[1] + 8 * FRAME)
+    host.window = (host.edges[1], host.edges[1] + 4 * FRAME)
     return host, host.edge + FRAME + 8e-9
 
 

@@ -230,3 +230,16 @@ against 299 s with the whole logic as transistors (plain ngspice, one thread). n
 control to ``trtol=1`` when XSPICE devices are present: the full run took 1 635 s of analysis with it, and 940 s with ``xtrtol=7``, the value of
 the analog benches (the second run also held a wordline-driver change that was later taken back), so the decks
 set ``xtrtol=7``.
+
+Device bypass in the whole-column runs
+--------------------------------------
+
+Most of a whole-column run's time goes into evaluating devices (51 of 66 s of analysis over the first 80 ns of
+the 16-row ``counts`` run at tt, 1 486 time points), so ngspice's device bypass was tried on the full run at tt.
+With ``bypass=1`` the run took 722 s of analysis against 1 060 s and read every count right, but the level
+error moved by up to 0.03 count and the smallest decision margin fell from 0.32 to 0.29 count. With
+``abstol=1e-10`` and ``chgtol=1e-13`` as well it took 497 s and read 2 as 1 and 1 as 0. In the ``margin``
+bench bypass moved the full-count bitline by 2.6 mV. A skipped device keeps its old current while the bitline
+discharges slowly, so the error adds up over a conversion. The benches keep full evaluation. The ``margin``
+bench now uses KLU, which gives the same bitline level to the microvolt and cuts its run from 186 to 132 CPU
+seconds at tt (2026-12-26, plain ngspice on the deck of the last sign-off run).
