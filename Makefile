@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 RTL := rtl/imacol_phase.sv rtl/imacol_sar.sv rtl/imacol_core.sv rtl/imacol_ctrl.sv
 
-.PHONY: all logic tables generated sim test signoff power-split mismatch mismatch-column crossings clean
+.PHONY: all logic layout tables generated sim test signoff power-split mismatch mismatch-column crossings clean
 
-all: logic tables sim
+all: logic layout tables sim
 
 logic: build/ctrl.spice build/sar.spice build/ctrl_mixed.spice build/ctrl_core.vvp build/imacol_mixed.sp
 
@@ -39,6 +40,16 @@ build/sar.spice: $(RTL) rtl/ctrl.tcl rtl/spice_ports.py
 	TMPDIR=/tmp TOP=imacol_sar OUT=build/sar yosys -q -c rtl/ctrl.tcl
 	$(PYTHON) rtl/spice_ports.py build/sar.json build/sar.spice --top imacol_sar --subckt sar
 
+# The drawn core, which the configurations simulate extracted
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/draw.py
+	$(LAYOUT_PYTHON) layout/draw.py --out build/layout
+
+# The picture in doc/, redrawn by hand after a layout change
+doc/column.png: build/layout/column.gds
+	$(LAYOUT_PYTHON) layout/draw.py --out build/layout --png $@
+
 tables: build/tables/nfet_01v8_tt.csv
 
 build/tables/nfet_01v8_tt.csv: tools/gmid.py
@@ -56,40 +67,40 @@ generated:
 # Run the whole column at the typical corner
 # signoff sim exits 1 when any row it prints is missed, and rail_during_writes still is (signoff/pending),
 # so the main job passes when its own row, count_typ, is met; a crash prints no such line and fails.
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim signoff/imacol.toml counts --corner tt --at rows=16 --out build/signoff-sim > build/sim.log 2>&1 || true
 	@cat build/sim.log
 	@grep -q "^row count_typ, met" build/sim.log || { echo "count_typ is not met at tt (build/sim.log)"; exit 1; }
 
 # Split the active power by block at tt in both ranges (about 12 CPU minutes a range)
-power-split: logic
+power-split: logic layout
 	$(SIGNOFF) sim benches/sweeps.toml power_split --corner tt --at rows=16,8 -j 2 --out build/power-split > build/power-split.log 2>&1 || true
 	@grep -h "_uw *=" build/power-split/spec/power_split/*/run.log || { echo "power_split did not run (build/power-split.log)"; exit 1; }
 
 # Mismatch of the follower, the cells and the rail at tt, ss and sf, two seeds each (about 60 CPU minutes)
-mismatch: logic
+mismatch: logic layout
 	$(SIGNOFF) sim benches/sweeps.toml follower_offset cell_spread rail_spread --corner tt,ss,sf --samples 2 -j 4 --out build/mismatch > build/mismatch.log 2>&1 || true
 	@cat build/mismatch.log
 	@grep -q "follower_offset" build/mismatch.log || { echo "the mismatch benches did not run (build/mismatch.log)"; exit 1; }
 
 # The whole column at tt in the 16-row range with two mismatch samples (about 35 CPU minutes)
-mismatch-column: logic
+mismatch-column: logic layout
 	$(SIGNOFF) sim signoff/imacol.toml counts --corner tt --at rows=16 --samples 2 -j 2 --out build/mismatch-column > build/mismatch-column.log 2>&1 || true
 	@cat build/mismatch-column.log
 	@test "$$(grep -c "decision_margin_count=" build/mismatch-column.log)" -eq 2 || { echo "the two mismatch runs did not both run (build/mismatch-column.log)"; exit 1; }
 
 # Each block's shortest bench at the crossings of the ranges (about 40 CPU minutes)
 CROSSINGS := ss_hv,ff_lv,ff_rc_high,ss_rc_low
-crossings: logic
+crossings: logic layout
 	$(SIGNOFF) sim benches/crossings.toml follower_dc follower_loop dac_settle wl_edge wl_bias_settle comparator_decide sar_sequence --corner $(CROSSINGS) -j 2 --out build/crossings > build/crossings.log 2>&1 || true
 	$(SIGNOFF) sim benches/crossings.toml margin --corner $(CROSSINGS) --at rows=16 --samples 2 -j 2 --out build/crossings-margin >> build/crossings.log 2>&1 || true
 	@cat build/crossings.log
 	@grep -q "sar_sequence" build/crossings.log || { echo "the crossing runs did not run (build/crossings.log)"; exit 1; }
 
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run signoff/imacol.toml
 
 clean:

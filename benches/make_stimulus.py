@@ -157,17 +157,25 @@ def pwl(points, edge=50e-12):
     return " ".join(words)
 
 
+def storage_node(column, row, side):
+    """A storage node of the extracted column, whose flat netlist names it xc{row}_{side}.
+
+    signoff renames such paths only below an instance in the deck itself, and the columns sit inside xdut.
+    """
+    return f"v(xdut.{column}.xc{row}_{side})"
+
+
 def storage(initial, replica):
     """Power-up levels of every storage node, and their levels at the end of the run."""
     lines = ["* power-up state of the storage nodes (q low holds weight 1)"]
     for column, weights in (("xmain", initial), ("xrep", [replica] * 16)):
         for row, weight in enumerate(weights):
             low, high = ("0", "{vdd}") if weight else ("{vdd}", "0")
-            lines.append(f".ic v(xdut.{column}.xc{row}.q)={low} v(xdut.{column}.xc{row}.qb)={high}")
+            lines.append(f".ic {storage_node(column, row, 'q')}={low} {storage_node(column, row, 'qb')}={high}")
     lines += ["", "* storage nodes at the end of the run"]
     for prefix, column in (("qm", "xmain"), ("qr", "xrep")):
-        lines += [f".meas tran {prefix}{row} find v(xdut.{column}.xc{row}.q) at={{stop - 0.1n}}" for row in range(16)]
-        lines.append(".save " + " ".join(f"v(xdut.{column}.xc{row}.q)" for row in range(16)))
+        lines += [f".meas tran {prefix}{row} find {storage_node(column, row, 'q')} at={{stop - 0.1n}}" for row in range(16)]
+        lines.append(".save " + " ".join(storage_node(column, row, "q") for row in range(16)))
     return lines + [""]
 
 

@@ -15,10 +15,6 @@ xpreb blb preb_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 * bitline capacitor
 xcbl bl vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 373 fF at nominal, the rest of the 0.4 pF is cells and wire
-
-* wire load
-cwbl bl vss 10f $ 50 um of met2 over 16 rows
-cwblb blb vss 10f $ 50 um of met2 over 16 rows
 .ends column
 """
 

@@ -40,8 +40,9 @@ being written by it.
 ## Results
 
 Unless a line says otherwise, every figure below comes from one `signoff run signoff/imacol.toml` on
-2026-12-25 (the run after the SAR register change of the design notes), simulated from the schematic: no block
-is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The 8-row `counts`
+2026-12-25 (the run after the SAR register change of the design notes), simulated from the schematic before the
+column was drawn, so no figure in this table comes from an extracted layout (see Drawn column below), and the
+model does not exist yet. The 8-row `counts`
 figures come from `signoff sim` runs of that bench at each corner on the same day, after the stimulus fix of the
 design notes. `counts` and `wake` simulate the logic in its mixed-signal view (see below); `power`, `standby` and
 `sar_sequence` simulate it as transistors, and the block benches hold no logic.
@@ -138,6 +139,45 @@ leaves 8.8 mV at the strobe against 2.5 mV.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
+### Drawn column
+
+`layout/draw.py` draws `column` (`make layout` writes `build/layout/column.gds`). It is 13.90 by 58.56 um
+(814 um2): 16 rows at a 3.3 um pitch, the two precharge devices below them, and the `cap_mim_m3_1` over rows 0
+to 4 with its bottom plate on `vss`. The bitlines, `vdd` and `vss` run vertically in met2, the wordlines
+horizontally in met1. Every storage node is labelled with the name that the extracted netlist gives it
+(`xc3_q`, `xc3_qb`). `doc/column.png` shows the drawn cell.
+
+`signoff run signoff/column.toml` passes the KLayout and Magic DRC and LVS (99 devices, 22 ports) and holds the
+column to the plan's 4 ns precharge time, from 0 V to 10 mV under `vdd`: 2.43 ns at tt, 3.68 ns at ss and
+1.81 ns at ff (2.25 ns at tt on the schematic). Magic finds 31.4 fF of wiring on `bl` (25.8 fF of it to `vss`,
+mostly the capacitor's plates and the met2 under the bottom plate) and 12.6 fF on `blb`. The bench measures the
+charge that `bl` takes over the full swing as 436 fF at tt, 486 fF at ss and 389 fF at ff (405 fF at tt on the
+schematic, which no longer carries an estimated wire load).
+
+`signoff/imacol.toml` simulates the extracted column in every bench. Figures of `signoff sim` runs at tt on
+2026-12-26, extracted against schematic:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| `margin` at 16 rows, `margin_m4s_mv` (2 samples) | 496.8 / 502.1 | 496.9 / 502.2 |
+| `margin` at 16 rows, `bl_full_v` (2 samples) | 1.434 / 1.513 | 1.328 / 1.410 |
+| `level`, `swing16_mv` | 297.0 | 386.2 |
+| `level`, `swing8_mv` | 402.8 | 466.2 |
+| `level`, `swing_ratio_pct` | 35.7 | 20.7 |
+| `level`, `level_error_max_count` | 0.315 | 0.307 |
+| `level`, `level_error_vfull_max_count` | 0.307 | 0.253 |
+
+The extracted devices alone give the schematic's figures exactly. The bitline wiring takes the 16-row swing to
+362 mV, and the wordline wiring, about 2.6 fF a wordline, takes the rest: the rail droops further when 32
+wordlines rise, which the 8-row range with 16 feels half as much. This was found by running the extracted
+`level` deck with the wordlines' wire capacitors taken out (362 and 436 mV, 20.7 %).
+
+The decks made by `benches/make_stimulus.py` reach the storage nodes inside `xdut` by their extracted names
+(`xdut.xmain.xc3_q`), so `counts`, `wake`, `power` and `standby` no longer run with `--schematic`. Decks that
+place a column themselves (`margin`, `level`, the mismatch decks) keep the schematic's names, which signoff
+renames for an extracted cell, so they run either way. `margin` still sweeps its 300 half cells from the
+`bitcell_half` of `spice/bitcell.sp`, since signoff keeps a deck's own subcircuits that are not listed cells.
+
 ## Setting up
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus
@@ -191,8 +231,9 @@ column then powers down with the clock parked at the pin.
 | `spice/` | one subcircuit a block; `imacol.sp` is typed out by `make_imacol.py` |
 | `rtl/` | the control logic (`imacol_ctrl.sv` with the frame sequencer `imacol_core.sv` and the SAR register `imacol_sar.sv`), the Yosys script and the SPICE writer |
 | `benches/` | ngspice decks, their stimulus generators and the measurement code |
+| `layout/` | `draw.py`, which draws the column |
 | `tools/` | the gm/ID and delay table generator used for sizing |
-| `signoff/` | the locked limits, the configuration and `pending` |
+| `signoff/` | the locked limits, the configurations and `pending` |
 | `benches/sweeps.toml` | benches that `make` runs outside CI (`make power-split`) |
 | `tests/` | pytest tests; `cases/` holds inputs the project wrote |
 | `doc/` | design review table and design notes |
