@@ -171,6 +171,12 @@ def levels_before(time, wave, edges, vdd, lead=50e-12):
     return [int(value > vdd / 2) for value in values]
 
 
+def settled_levels(time, wave, edges, vdd, lead=50e-12):
+    """Levels of a wave just before each edge: 1 or 0, or -1 where it is still between the rails."""
+    values = sample(time, wave, np.asarray(edges, float) - lead)
+    return [1 if value >= 0.8 * vdd else 0 if value <= 0.2 * vdd else -1 for value in values]
+
+
 def capture_slack(decisions, probes, delays):
     """Smallest extra delay on D that the register still tolerates, over every trial that changed a flop.
 

@@ -20,7 +20,8 @@ def chain(table, time, strobes, name, vdd):
     decisions = measure.levels_before(time, dec, reads, vdd)
     bits = [measure.levels_before(time, measure.column(table, f"v({bit}_{name})"), [time[-1] - 0.1e-9], vdd)[0]
             for bit in ("q3", "q2", "q1", "q0", "top_bit")]
-    probes = np.array([measure.levels_before(time, measure.column(table, f"v(p_{name}_{k})"), reads, vdd)
+    # A probe flop still between the rails at the read went metastable, so it counts as a miss at its delay
+    probes = np.array([measure.settled_levels(time, measure.column(table, f"v(p_{name}_{k})"), reads, vdd)
                        for k in range(PROBES)]).T
 
     # Time the first tap against dec itself

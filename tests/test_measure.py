@@ -278,3 +278,18 @@ def test_levels_between_the_rails_fail():
     assert measure.levels_before(time, wave, [4e-9, 8e-9], VDD) == [0, 1]
     with pytest.raises(measure.MeasureError):
         measure.levels_before(time, np.full_like(time, VDD / 2), [4e-9], VDD)
+
+
+def test_settled_levels_mark_a_level_between_the_rails():
+    time = np.arange(0, 10e-9, 10e-12)
+    wave = np.where(time > 5e-9, VDD, 0.0)
+    assert measure.settled_levels(time, wave, [4e-9, 8e-9], VDD) == [0, 1]
+    assert measure.settled_levels(time, np.full_like(time, VDD / 2), [4e-9], VDD) == [-1]
+
+
+def test_capture_slack_stops_at_a_metastable_probe():
+    # probe 3 is still between the rails at the read, so the run ends at probe 2 in either order
+    rising = [[1, 1, 1, -1, 1, 1], [0] * 6]
+    falling = [[1] * 6, [0, 0, 0, -1, 0, 0]]
+    assert measure.capture_slack([1, 0], rising, DELAYS) == pytest.approx(DELAYS[2])
+    assert measure.capture_slack([1, 0], falling, DELAYS) == pytest.approx(DELAYS[2])
