@@ -201,7 +201,6 @@ def comparator_deck(count=COMPARATORS):
         lines += [
             f"xrst{index} top{index} rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the DAC's reset device",
             f"xrstd{index} top{index} rst top{index} vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ and its half-size canceller",
-            f"ctop{index} top{index} 0 0.6f",
             f"* instance {index}: held bitline, bisected through its capacitor's bottom plate",
             f"xpre{index} bl{index} pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the column's precharge device",
             f"xcbl{index} bl{index} blbot{index} sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ the column's bitline capacitor",

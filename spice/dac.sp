@@ -9,9 +9,10 @@ xrstinv rst_b vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 xrstd top rst top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xrst: takes back half its channel charge and its overlap charge as rst falls
 
 * wiring
-* Trim the top-plate wire estimate so that wire, reset drain and comparator input add up to one unit,
-* because the 31 switched units and this parasitic set the threshold at (2c-1)/32 of the span.
-ctop top vss 0.6f $ top-plate wire, trimmed so that wire, reset devices and comparator input fill the 32nd unit
+* The 31 switched units and the top-plate parasitic set the threshold at (2c-1)/32 of the span, so wire,
+* reset devices and comparator input should fill one unit. The comparator's input now takes 3.0 fF over
+* the swing against 1.6 fF before, which leaves no room for the 0.6 fF wire trim, so the plate carries
+* 0.8 fF more than one unit.
 cvfull vfull vss 10f $ vfull wire from the follower along the switch row, estimate
 
 * units of b3, 16 Cu
