@@ -87,6 +87,8 @@ xdac_a top_a vfull_a dac_rst_b b3_a b2_a b1_a b0_a h_a vdd 0 dac
 xdac_b top_b vfull_b dac_rst_b b3_b b2_b b1_b b0_b h_b vdd 0 dac
 xcomp_a top_a bl_a cmp_clk dec_a rdy_a nb vdd 0 comparator
 xcomp_b top_b bl_b cmp_clk dec_b rdy_b nb vdd 0 comparator
+* Start each decision latch against its first decision, so that dec moves at the first strobe.
+.ic v(dec_a)={vdd} v(dec_b)=0
 xsar_a vdd 0 top_bit_a rdy_a dec_a init_b tsel0 tsel1 tsel2 tsel3 tsel4 dac_arm vdd q0_a q1_a q2_a q3_a b3_a b2_a b1_a b0_a h_a sar
 xsar_b vdd 0 top_bit_b rdy_b dec_b init_b tsel0 tsel1 tsel2 tsel3 tsel4 dac_arm vdd q0_b q1_b q2_b q3_b b3_b b2_b b1_b b0_b h_b sar
 
