@@ -41,14 +41,17 @@ build/sar.spice: $(RTL) rtl/ctrl.tcl rtl/spice_ports.py
 	$(PYTHON) rtl/spice_ports.py build/sar.json build/sar.spice --top imacol_sar --subckt sar
 
 # The drawn core, which the configurations simulate extracted
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/comparator.gds
 
-build/layout/column.gds: layout/draw.py
+build/layout/column.gds build/layout/comparator.gds &: layout/draw.py
 	$(LAYOUT_PYTHON) layout/draw.py --out build/layout
 
-# The picture in doc/, redrawn by hand after a layout change
+# The pictures in doc/, redrawn by hand after a layout change
 doc/column.png: build/layout/column.gds
 	$(LAYOUT_PYTHON) layout/draw.py --out build/layout --png $@
+
+doc/comparator.png: build/layout/comparator.gds
+	$(LAYOUT_PYTHON) layout/draw.py comparator --out build/layout --png $@
 
 tables: build/tables/nfet_01v8_tt.csv
 

@@ -100,7 +100,8 @@ xsar_b vdd 0 top_bit_b rdy_b dec_b init_b tsel0 tsel1 tsel2 tsel3 tsel4 dac_arm 
 set wr_vecnames
 set wr_singlescale
 save v(vdd) v(cmp_clk) v(dec_a) v(dec_b) v(d_a_0) v(d_b_0) v(q0_a) v(q1_a) v(q2_a) v(q3_a) v(top_bit_a) v(q0_b) v(q1_b) v(q2_b) v(q3_b) v(top_bit_b) v(top_a) v(bl_a) v(top_b) v(bl_b) v(rdy_a) v(rdy_b) v(pclk_a) v(pclk_b) v(p_a_0) v(p_a_1) v(p_a_2) v(p_a_3) v(p_a_4) v(p_a_5) v(p_a_6) v(p_a_7) v(p_a_8) v(p_a_9) v(p_a_10) v(p_a_11) v(p_a_12) v(p_a_13) v(p_a_14) v(p_a_15) v(p_b_0) v(p_b_1) v(p_b_2) v(p_b_3) v(p_b_4) v(p_b_5) v(p_b_6) v(p_b_7) v(p_b_8) v(p_b_9) v(p_b_10) v(p_b_11) v(p_b_12) v(p_b_13) v(p_b_14) v(p_b_15)
-tran 25p 58n
+* Run to just before the edge after the last strobe, where the count register takes the last trial.
+tran 25p 60.2n
 wrdata sar.dat v(vdd) v(cmp_clk) v(dec_a) v(dec_b) v(d_a_0) v(d_b_0) v(q0_a) v(q1_a) v(q2_a) v(q3_a) v(top_bit_a) v(q0_b) v(q1_b) v(q2_b) v(q3_b) v(top_bit_b) v(p_a_0) v(p_a_1) v(p_a_2) v(p_a_3) v(p_a_4) v(p_a_5) v(p_a_6) v(p_a_7) v(p_a_8) v(p_a_9) v(p_a_10) v(p_a_11) v(p_a_12) v(p_a_13) v(p_a_14) v(p_a_15) v(p_b_0) v(p_b_1) v(p_b_2) v(p_b_3) v(p_b_4) v(p_b_5) v(p_b_6) v(p_b_7) v(p_b_8) v(p_b_9) v(p_b_10) v(p_b_11) v(p_b_12) v(p_b_13) v(p_b_14) v(p_b_15)
 rusage totcputime
 .endc

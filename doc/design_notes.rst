@@ -348,3 +348,94 @@ bench bypass moved the full-count bitline by 2.6 mV. A skipped device keeps its 
 discharges slowly, so the error adds up over a conversion. The benches keep full evaluation. The ``margin``
 bench now uses KLU, which gives the same bitline level to the microvolt and cuts its run from 186 to 132 CPU
 seconds at tt (2026-12-26, plain ngspice on the deck of the last sign-off run).
+
+Load resistor length in the drawn comparator
+--------------------------------------------
+
+Each 160 um ``res_high_po`` load is an eight-strip serpentine. Drawn with 20 um of body a strip, Magic
+extracted l = 174.03 um. Magic counts each outer strip from its contact and each bend one width short, so
+``layout/draw.py`` now sizes the strip height from that count. The extracted loads read w = 0.35 um and
+l = 160 um, and simulate as the schematic's loads with one head resistance each.
+
+Latch outputs wired across the whole comparator
+-----------------------------------------------
+
+The first drawn comparator had the preamplifier at the bottom, next to the kit cells, and the latch above it.
+``outp`` and ``outm`` then ran about 60 um down to the output inverters and carried 15.1 and 17.2 fF of wiring,
+2 fF apart. The latch decided in 0.72 ns instead of 0.25 ns at tt, and in ``comparator_alone`` it made the
+second quarter-count decision wrong. The latch now sits next to the kit cells and the preamplifier and its loads
+at the far end. The outputs carry 8.4 and 8.8 fF, every decision is right at tt, ss and ff, and the inputs no
+longer run past the clock or the outputs.
+
+Spacing rules met while drawing the comparator
+----------------------------------------------
+
+The two loads' ``rpm`` layers were 0.6 um apart against rpm.2's 0.84 um, so one ``rpm`` box now covers the gap
+between them. Plain poly strips beside the serpentines broke Magic's rule on unrelated poly near a precision
+resistor (rpm.3 + rpm.7) even 0.6 um away, so the loads have no dummy strips. Their mirrored placement gives both
+loads the same surroundings. The output pins of ``and2b_1`` and ``dlygate4sd3_1`` are reached at y = 1.87 um,
+because at 1.19 um the ``and2b_1`` output has no li and the delay gate's contact sat 0.12 um from the next
+cell's input contact in met1 and met2.
+
+Drawn comparator slower than its schematic
+------------------------------------------
+
+With the latch in the middle of the cell, ``comparator_decide`` at ss decided in 1.143 ns against 0.444 ns on the
+schematic, its threshold moved by 2.6 mV, and ``sar_sequence`` at ss left -20.9 ps of capture slack (``signoff
+sim`` runs of 2026-12-26). Magic found about 8.5 fF of wiring on each latch output and 4.0 and 4.8 fF on ``dp``
+and ``dm``, because the outputs ran down a long met2 spine and across a channel of eleven tracks to the output
+inverters.
+
+The kit cells now sit under the latch with ``xbp`` and ``xbm`` mirrored about the centre line, and ``outp`` and
+``outm`` rise straight from the inverter inputs. The logic's own nets run under the row, the reset and
+cross-coupled PMOS share one row, and a latch node and its partner share each track where their spans do not
+overlap. Every pair of latch and preamplifier nets is routed as mirror images.
+
+Mirroring the wiring brought out a second cause of offset. In one diffusion an ABBA pair gives the outer device
+both end drains and the inner device one shared drain, twice the drain junction on one side. With all wiring
+capacitance taken out of the extracted netlist, ``comparator_decide`` at ss still read 5.6 mV, and the old
+layout's unequal wiring had hidden part of it. Each ABBA pair is now two mirrored diffusions, which reads
+-0.125 mV without wiring, the schematic's figure. Then the remaining 2 mV came from ``ap`` and ``am`` seeing
+different supply, bias and ``done_b`` metal, so the supply and bias tracks are mirrored too and both supply
+spines are at the far left.
+
+======================================== =================== ==================== =========
+``signoff sim``, ss, 2026-12-26          Latch in the middle Latch over the cells Schematic
+======================================== =================== ==================== =========
+Wiring on ``outp``, ``outm``, fF         8.4, 8.8            4.78, 4.79
+Wiring on ``dp``, ``dm``, fF             4.0, 4.8            3.25, 3.44
+``comparator_decide.decide_ns``          1.143               0.888                0.444
+``comparator_decide.offset_mv``          2.625               0.683                -0.125
+``comparator_decide.rdy_after_dec_ps``   809.3               839.4                486.9
+``sar_sequence.capture_slack_ps``        -20.9               -19.9                626.6
+======================================== =================== ==================== =========
+
+The slack is still missed at ss, and not by a late decision. Every trial but the last holds all 16 probe flops.
+In the last trial of chain ``b`` the decision comes 0.71 ns after the strobe, and the probe flops, clocked
+from ``rdy``, fall 2.47 ns after it. The bench samples them 2.41 ns after the strobe, 0.15 ns before the run
+ends, and finds them still at the previous decision. On the schematic they fall at 1.61 ns. ``rdy`` follows a decision by 0.84 ns
+in ``comparator_decide`` against 0.49 ns on the schematic. At ff the slack is 627.2 ps. To bring the
+capture about 100 ps earlier you have to shorten the path to ``rdy``. Runs of the ``comparator_decide`` deck at
+ss with some of the extracted capacitors removed show where its time goes (plain ngspice, 2026-12-26, on this
+arrangement one step before ``xrdy`` moved next to the core and the ``clk`` track got its short shield):
+
+=========================================================== =========================
+Wiring removed                                              ``rdy`` earlier by, ps
+=========================================================== =========================
+delay cells' nets and their internal nodes                  380
+``clk``                                                     287
+``outp``, ``outm``, ``dp``, ``dm``, ``tail``                217
+``done_b``                                                  136
+``outp_b``, ``outm_b``, ``dec``, ``dec_b`` and their cells  96
+=========================================================== =========================
+
+The delay cells' internal wiring belongs to the kit's layout. On the final netlist, halving the wiring on
+``done_b`` (7.2 fF, most of it the run up to the equalizer) or scaling the latch outputs' to 2.9 fF each brings
+``rdy`` about 60 ps earlier.
+
+The last trial had no such deadline in the circuit. The count register takes the last trial's bit at the clock
+edge after the last strobe, 5 ns after it, and the bench stopped 2.4 ns after the strobe, before that edge. The
+bench now runs to 60.2 ns, just before the edge, and reads the probes there. With the drawn comparator as it
+stands, every probe flop took every decision at ss (``capture_slack_ps`` 929.1, the longest probe delay) and the
+slack is 628.3 ps at ff (``signoff sim``, ss and ff, 2026-12-26). ``rdy`` still comes 0.84 ns after a decision
+at ss against 0.49 ns on the schematic, which the ``comparator_ready`` row keeps above its 300 ps floor.
