@@ -239,3 +239,81 @@ covered by a run yet; each fix goes into the plan before the comparator is redes
      - serious
      - Switch its tail and reference off in power-down.
      - row ``standby_current`` once built
+
+The offset-cancelling preamplifier of rows 27 to 32 was not built. The comparator keeps the plan's preamplifier
+and StrongARM latch, and its preamplifier now has ``res_high_po`` loads, a larger pair and an equalizer that
+shorts its outputs after each decision (design notes, comparator offset with resistor loads). Rows 28, 29, 31
+and 32 hold for that circuit too and are covered as follows: row 28 by the equalizer, which ``sar_sequence``
+exercises with 7.5 counts of one sign and then a quarter count of the other at every corner; row 29 by the
+``offset_mismatch`` row, still missed at ss and fs; row 31 by the resistor loads, whose drop keeps the pair's
+Vds at every corner of ``comparator_decide``; row 32 by ``standby_current``. Rows 27 and 30 concern the
+storage phase only and do not apply.
+
+The rows below are faults that the corner, mismatch and layout work found in the circuit and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The preamplifier's diode loads gave a differential gain of 2.1, so the latch pair's own offset passed
+       almost undivided, and 40 comparators at tt read 12.0 mV sigma at the preamplifier alone.
+     - serious
+     - ``res_high_po`` loads, a w=3 l=0.6 pair and a 3.75 uA tail for a gain near 7.
+     - row ``offset_mismatch`` (bench ``comparator_offset``, 32 instances), still missed at ss and fs
+   * - 34
+     - With resistor loads, after 7.5 counts of one sign the preamplifier outputs were still 20 mV apart at the
+       next strobe, and chain b of ``sar_sequence`` read trial 2 wrong at ss.
+     - blocking
+     - An lvt equalizer shorts ``ap`` to ``am`` from the decision until ``clk`` falls.
+     - row ``sar_sequence_decisions`` at every corner and at the four crossings
+   * - 35
+     - The drawn column's wordline wiring, about 2.6 fF a wordline, deepens the rail droop when 32 wordlines
+       rise: the 16-row swing at tt fell from 386 to 297 mV and the two ranges' swings moved 35.7 % apart.
+     - serious
+     - Not fixed yet; the wordline driver's charge return has to be sized for the extracted load.
+     - row ``swing_match`` (bench ``level`` on the extracted column)
+   * - 36
+     - An ABBA pair drawn in one diffusion gives one device two end drains and the other a shared one, 5.6 mV
+       of offset at ss in the drawn comparator with all wiring removed.
+     - serious
+     - Each ABBA pair is two mirrored diffusions, and every pair of latch and preamplifier nets is routed as
+       mirror images.
+     - ``comparator_decide.offset_mv`` on the extracted comparator (0.68 mV at ss)
+   * - 37
+     - The drawn comparator's latch outputs ran across the cell to the output inverters, and it decided in
+       1.14 ns at ss against 0.44 ns on its schematic.
+     - serious
+     - The kit cells sit under the latch with the output inverters mirrored about the centre line.
+     - ``comparator_decide.decide_ns`` and row ``comparator_ready`` on the extracted comparator
+   * - 38
+     - ``sar_sequence`` read its probe flops 2.4 ns after the last strobe, before the extracted comparator's
+       ``rdy`` had clocked them, and reported -19.9 ps of slack at ss, although the count register takes that
+       trial only at the next clock edge.
+     - minor
+     - The bench runs to 60.2 ns, just before that edge.
+     - row ``sar_capture_slack`` at every corner
+   * - 39
+     - A probe flop still between the rails when the bench read it was taken as a valid level.
+     - minor
+     - Capture probes are read through ``settled_levels``, and a mid-rail probe counts as a miss at its delay.
+     - tests of ``settled_levels`` and of the capture slack
+   * - 40
+     - The SR latch after ``dec`` in ``sar_sequence`` started in whatever state the operating point gave it,
+       so ``dec`` need not move at the first strobe and the first trial's capture was not timed from an edge.
+     - minor
+     - The bench starts each chain's latch opposite its first decision with ``.ic``, so ``dec`` moves at the
+       first strobe.
+     - row ``sar_capture_slack`` at every corner
+   * - 41
+     - At the fast, hot, low-supply crossing (ff, 1.62 V, 85 C) the DAC leaves 2.76 mV after the worst step
+       against 2.5 mV; the locked row is judged at ss only.
+     - serious
+     - Not fixed yet; listed in ``signoff/pending``.
+     - ``make crossings`` (``dac_settle`` at ``ff_lv``)
+
