@@ -89,8 +89,8 @@ mismatch: logic layout
 # The whole column at tt in the 16-row range with two mismatch samples (about 35 CPU minutes)
 mismatch-column: logic layout
 	$(SIGNOFF) sim signoff/imacol.toml counts --corner tt --at rows=16 --samples 2 -j 2 --out build/mismatch-column > build/mismatch-column.log 2>&1 || true
-	@cat build/mismatch-column.log
-	@test "$$(grep -c "decision_margin_count=" build/mismatch-column.log)" -eq 2 || { echo "the two mismatch runs did not both run (build/mismatch-column.log)"; exit 1; }
+	@for log in build/mismatch-column/spec/counts/*_sample_*/post.log; do echo "== $$log"; grep -E "^(codes|true|count_error|decision_margin_count|level_error_count|swing_mv) " $$log || true; done
+	@test "$$(cat build/mismatch-column/spec/counts/*_sample_*/post.log 2>/dev/null | grep -c '^decision_margin_count = ')" -eq 2 || { echo "the two mismatch runs did not both run (build/mismatch-column.log)"; exit 1; }
 
 # Each block's shortest bench at the crossings of the ranges (about 40 CPU minutes)
 CROSSINGS := ss_hv,ff_lv,ff_rc_high,ss_rc_low

@@ -79,7 +79,7 @@ def deck():
         "set wr_singlescale",
         "",
         "* find the full-count level of the main bitline",
-        "tran 20p 24n",
+        "tran 20p 24n 0 0.2n",
         "meas tran bl_full_v find v(blmain) at=22n",
         "meas tran vwl_v find v(vwl) at=9n",
         "",

@@ -349,6 +349,16 @@ discharges slowly, so the error adds up over a conversion. The benches keep full
 bench now uses KLU, which gives the same bitline level to the microvolt and cuts its run from 186 to 132 CPU
 seconds at tt (2026-12-26, plain ngspice on the deck of the last sign-off run).
 
+Time step of the margin and offset benches
+------------------------------------------
+
+The ``margin`` bench finds the full-count bitline in a 24 ns transient that also carries its 600 half cells,
+and the transient's 20 ps step bound set its length. With the step bounded at 0.2 ns both samples at tt read
+the same read margins to 0.01 mV, and the full-count bitline moved by 0.1 and 1.0 mV, in 61 and 108 s against
+107 and 179 s (``signoff sim``, tt, 16 rows, 2026-12-26), so the bench now bounds it at 0.2 ns. The same change
+in ``comparator_offset`` (0.1 ns against 20 ps) halved its time but moved the threshold sigma from 7.7 and 8.1
+to 8.1 and 8.8 mV and the kickback by 0.45 mV, so that bench keeps its 20 ps step.
+
 Load resistor length in the drawn comparator
 --------------------------------------------
 
@@ -439,3 +449,18 @@ bench now runs to 60.2 ns, just before the edge, and reads the probes there. Wit
 stands, every probe flop took every decision at ss (``capture_slack_ps`` 929.1, the longest probe delay) and the
 slack is 628.3 ps at ff (``signoff sim``, ss and ff, 2026-12-26). ``rdy`` still comes 0.84 ns after a decision
 at ss against 0.49 ns on the schematic, which the ``comparator_ready`` row keeps above its 300 ps floor.
+
+Comparator offset in the drawn comparator
+-----------------------------------------
+
+``comparator_offset`` at tt, two samples each, read a threshold sigma of 7.7 and 8.1 mV on the extracted
+comparator against 5.2 and 6.4 mV on its schematic (``signoff sim``, 2026-12-26, with the comparator's layout key
+removed for the second run), and ``combined_sigma_count`` rose from 0.25 and 0.28 to 0.33 and 0.34. The pair's own
+offset is unchanged (4.4 to 5.7 mV against 4.3 to 4.5 mV). Magic puts 7.1 fF of wiring on each preamplifier output,
+most of it along the two 160 um serpentine loads, so the outputs settle with a time constant about 1.1 ns longer
+behind their 160 kohm. In the 2.3 ns from a bisection step to the next strobe they get less far, the
+preamplifier's gain read from the sweep after the last strobe falls from 5.3 to 3.0, and the output left over
+from the previous strobe grows from 0.27 to 1.3 mV sigma, input-referred. The latch's offset is then divided by
+less. A smaller load with a larger tail current costs comparator power that the active power row does not have.
+Loads drawn in the kit's extra-high-resistance poly (``res_xhigh_po``) would be about a sixth as long and carry
+less wiring, which has not been tried. The row ``offset_mismatch`` stays open with these figures.

@@ -102,6 +102,18 @@ Outside CI, `make mismatch` runs the follower, cell and rail mismatch benches at
 | `vwl` sigma, mV (12 rails) | 9.2 / 9.1 | 9.0 / 8.8 | 9.4 / 9.2 |
 | 16-row full-count swing over rails, mV | 324 to 558 | 210 to 378 | 258 to 486 |
 
+`make mismatch-column` runs the whole column (`counts`) at tt in the 16-row range with two mismatch samples, on the
+extracted column and comparator. On 2026-12-26 it read:
+
+| Run | `count_error` | Smallest decision margin, count | `level_error_count` | Full-count swing, mV |
+|---|---|---|---|---|
+| No mismatch | 0 | 0.32 | 0.36 | 315 |
+| Sample 1 | 1 (twelve counts read one low) | 0.013 | 0.53 | 295 |
+| Sample 2 | 2 (twelve counts read one high, 12, 13 and 14 two high) | 0.030 | 0.64 | 341 |
+
+Each run took 656 to 668 s of ngspice analysis. The errors move every count of a sample alike, as an offset at the
+comparator's input or between the main bitline and the replica does (`offset_mismatch` in `signoff/pending`).
+
 ### CPU time
 
 Time of each bench in that sign-off run, one thread a run and six runs at once, summed over its runs (wall time
