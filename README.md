@@ -114,6 +114,33 @@ extracted column and comparator. On 2026-12-26 it read:
 Each run took 656 to 668 s of ngspice analysis. The errors move every count of a sample alike, as an offset at the
 comparator's input or between the main bitline and the replica does (`offset_mismatch` in `signoff/pending`).
 
+### Crossings
+
+`make crossings` runs each block's shortest bench at the crossings that the operating ranges allow: slow and cold
+at 1.98 V (`ss_hv`), fast and hot at 1.62 V (`ff_lv`), and the passives against the transistors (`ff_rc_high`,
+fast devices with high resistance and capacitance, and `ss_rc_low`, the reverse, at their corners' supplies and
+temperatures). Figures from that target on 2026-12-26, on the extracted column and comparator, with the margin
+bench in the 16-row range and two mismatch samples:
+
+| Row | Limit | ss_hv | ff_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| Follower phase margin, deg | at least 60 | 72.1 | 76.8 | 77.7 | 71.1 |
+| Wordline rise, ns | at most 0.3 | 0.065 | 0.076 | 0.057 | 0.127 |
+| `vwl` settled after power-down, ns | at most 30 | 23.7 | 20.2 | 18.8 | 26.6 |
+| Follower offset, mV | at most 2.5 | 9.6 | 5.2 | 5.3 | 9.8 |
+| DAC error after the worst step, mV | at most 2.5 | 0.53 | 2.76 | 2.18 | 0.15 |
+| Wrong decisions at a quarter count | 0 | 0 | 0 | 0 | 0 |
+| Comparator ready after its decision, ps | at least 300 | 548 | 809 | 555 | 840 |
+| Wrong decisions through a conversion | 0 | 0 | 0 | 0 | 0 |
+| SAR register bits that differ | 0 | 0 | 0 | 0 | 0 |
+| Delay `dec` could add, ps | at least 150 | 634 | 867 | 630 | 930 |
+| Read margin, mean minus 4 sigma, mV | at least 40 | 575 | 406 | 467 | 493 |
+| Each state apart (1 and 0), mV | | 579, 569 | 409, 399 | 472, 459 | 495, 486 |
+| Read margin's A*2 (each state apart) | at most 1.035 | 0.30 (0.65, 0.43) | 0.25 (0.69, 0.38) | 0.25 (0.58, 0.45) | 0.41 (0.79, 0.31) |
+
+Every block works at every crossing. The DAC misses its settling limit at `ff_lv`, which `signoff/pending` lists
+(`crossing_dac_settling`), and the follower's offset misses as it does at the sign-off corners.
+
 ### CPU time
 
 Time of each bench in that sign-off run, one thread a run and six runs at once, summed over its runs (wall time
