@@ -357,7 +357,8 @@ and the transient's 20 ps step bound set its length. With the step bounded at 0.
 the same read margins to 0.01 mV, and the full-count bitline moved by 0.1 and 1.0 mV, in 61 and 108 s against
 107 and 179 s (``signoff sim``, tt, 16 rows, 2026-12-26), so the bench now bounds it at 0.2 ns. The same change
 in ``comparator_offset`` (0.1 ns against 20 ps) halved its time but moved the threshold sigma from 7.7 and 8.1
-to 8.1 and 8.8 mV and the kickback by 0.45 mV, so that bench keeps its 20 ps step.
+to 8.1 and 8.8 mV and the kickback by 0.45 mV. At 40 ps it took 182 s against 268 s a sample and still moved
+the sigma by 0.3 mV (7.5 and 8.4 mV), so that bench keeps its 20 ps step.
 
 Load resistor length in the drawn comparator
 --------------------------------------------
