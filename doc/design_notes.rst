@@ -462,6 +462,16 @@ most of it along the two 160 um serpentine loads, so the outputs settle with a t
 behind their 160 kohm. In the 2.3 ns from a bisection step to the next strobe they get less far, the
 preamplifier's gain read from the sweep after the last strobe falls from 5.3 to 3.0, and the output left over
 from the previous strobe grows from 0.27 to 1.3 mV sigma, input-referred. The latch's offset is then divided by
-less. A smaller load with a larger tail current costs comparator power that the active power row does not have.
-Loads drawn in the kit's extra-high-resistance poly (``res_xhigh_po``) would be about a sixth as long and carry
-less wiring, which has not been tried. The row ``offset_mismatch`` stays open with these figures.
+less.
+
+The loads are now 80 kohm and the tail 7.5 uA, which keeps the 0.3 V drop and the gain and halves the time
+constant, for about 7 uW more. Editing only those values in the extracted netlist of the runs above, with the
+same mismatch draws, took the threshold sigma from 7.7 and 8.1 to 5.2 and 6.2 mV and ``combined_sigma_count``
+from 0.33 and 0.34 to 0.23 and 0.26 (plain ngspice on the two run folders, tt, 2026-12-26). Redrawn, with
+80 um serpentines and the tail as three ``nb`` units, the comparator passes DRC and LVS, its preamplifier gain
+reads 4.9 and the left-over output 0.34 to 0.40 mV sigma, and the threshold sigma is 7.0 mV in both samples
+(``signoff sim``, tt, 2026-12-26). The extracted netlist orders its devices differently, so these are other
+mismatch draws. The latch's own offset, about 5 mV input-referred, now dominates with the pair's 4.1 to
+4.4 mV, so ``combined_sigma_count`` reads 0.30 and the row stays open. The wiring on ``ap`` and ``am`` stayed
+at 7.1 fF, since most of it lies along their spines. ``comparator_decide`` and ``sar_sequence`` still decide
+and capture every trial at ss and ff, with 628.1 ps of capture slack at ff.

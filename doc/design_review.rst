@@ -321,8 +321,8 @@ The rows below are faults that the corner, mismatch and layout work found in the
      - The drawn comparator carries 7.1 fF of wiring on each preamplifier output, and its threshold sigma at tt
        is 7.7 to 8.1 mV against 5.2 to 6.4 mV on the schematic; ``combined_sigma_count`` reads 0.33 to 0.34.
      - serious
-     - Not fixed; loads in extra-high-resistance poly are the untried option (design notes). Listed in
-       ``signoff/pending``.
+     - The loads are halved to 80 kohm and the tail doubled, which restores the gain (4.9) and brings the
+       sigma to 7.0 mV; the latch's own offset now dominates, and the row stays in ``signoff/pending``.
      - row ``offset_mismatch`` on the extracted comparator
    * - 43
      - ``make mismatch-column`` looked for the decision margin in the summary line, which lists only the first

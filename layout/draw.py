@@ -300,13 +300,13 @@ def draw_column(layout):
 
 # Comparator devices, sizes as spice/comparator.sp (w of one finger, l)
 PREAMP_PAIR = (1.5, 0.6)
-PREAMP_TAIL = ((1.0, 1.0), (0.5, 1.0))
+PREAMP_TAIL = ((2.0, 1.0), (1.0, 1.0))
 LATCH_TAIL = (1.5, 0.15)
 LATCH_PAIR = (1.0, 0.15)
 REGENERATE = (1.0, 0.15)
 RESET = (0.5, 0.15)
 EQUALIZE = (1.0, 0.35)
-LOAD_LENGTH = 160.0
+LOAD_LENGTH = 80.0
 LOAD_WIDTH = 0.35
 LOAD_STRIPS = 8
 LOAD_PITCH = 0.83

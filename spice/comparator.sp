@@ -7,16 +7,16 @@
 * floating top plate and bitline at the strobe, and bl has 2.5 times the capacitance of the top plate.
 xap am inp atail vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2 for 4.4 mV offset sigma; W/L 5 for gm/ID near 20
 xam ap inm atail vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xap
-xat0 atail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit, 2.5 uA
-xat1 atail nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half nb unit, 3.75 uA in all to hold the comparator's 30 uW
+xat0 atail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two nb units, 5 uA
+xat1 atail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit, 7.5 uA in all for the 0.3 V drop across the 80 kohm loads
 * Load the pair with poly resistors, so that neither side cuts off after a full-scale trial and the pair
 * keeps 0.47 V of Vds with both inputs at vdd at every corner.
-xlp vdd am vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kohm, 0.3 V drop for a gain of 4.6 to 5.9
-xlm vdd ap vss sky130_fd_pr__res_high_po w=0.35 l=160 $ matched to xlp
+xlp vdd am vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm, 0.3 V drop for a gain near 5 with half the 160 kohm time constant
+xlm vdd ap vss sky130_fd_pr__res_high_po w=0.35 l=80 $ matched to xlp
 
 * equalize the preamplifier after each decision
-* Short ap and am from the decision until clk falls. A full-scale trial otherwise leaves the 160 kohm loads
-* about 20 mV apart at the next strobe, more than a quarter count times the gain.
+* Short ap and am from the decision until clk falls, because after a full-scale trial the loads would
+* still be apart at the next strobe by more than a quarter count times the gain.
 xeq ap done_b am vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for 0.5 V of drive at the 1.3 V output level at ss
 
 * tail and latch input pair

@@ -220,7 +220,7 @@ renames for an extracted cell, so they run either way. `margin` still sweeps its
 ### Drawn comparator
 
 `layout/draw.py` also draws `comparator` (`make layout` writes `build/layout/comparator.gds`). It is 20.07 by
-65.09 um (1 307 um2). The kit cells sit in one row at the bottom, placed from the kit's own GDS with two tap
+56.09 um (1 126 um2). The kit cells sit in one row at the bottom, placed from the kit's own GDS with two tap
 cells. The output inverters `xbp` and `xbm`, the SR latch and the `done_b` gate form a core that is mirrored
 about the cell's centre line, and the `rdy` gate and its two delay cells run out to the left of it. The nets of
 the logic alone run in tracks under the row, so only `clk` and the latch's own gate tracks lie between the row
@@ -233,7 +233,7 @@ the cross-coupled NMOS, the input pair and the tail. `outp` and `outm` rise in m
 tracks are mirrored too. Both ABBA pairs are drawn as two mirrored diffusions, so that each device has two
 unshared drain ends, with poly dummies at the row ends. The lvt equalizer, the preamplifier's tail units, its
 input pair and the two `res_high_po` loads come last, so `inp` and `inm` stay at the far end from `clk` and the
-outputs. Each load is an eight-strip serpentine that Magic extracts at w = 0.35 um and l = 160 um. The probes
+outputs. Each load is an eight-strip serpentine that Magic extracts at w = 0.35 um and l = 80 um. The probes
 `outp`, `outm`, `ap` and `am` are labelled on their spines. `doc/comparator.png` shows the drawn cell.
 
 | Port | Metal | Place |
@@ -251,7 +251,7 @@ bench also prints the decision time, which the row does not judge.
 | Figure, extracted comparator | tt | ss | ff |
 |---|---|---|---|
 | `comparator_alone.wrong_decisions` | 0 | 0 | 0 |
-| `comparator_alone.decide_ns` | 0.491 | 0.888 | 0.346 |
+| `comparator_alone.decide_ns` | 0.496 | 0.912 | 0.349 |
 
 Magic finds this much wiring on the comparator's nets, against the first drawn arrangement with the latch in the
 middle of the cell:
@@ -260,7 +260,7 @@ middle of the cell:
 |---|---|---|
 | `outp`, `outm` | 4.78, 4.79 | 8.4, 8.8 |
 | `dp`, `dm` | 3.25, 3.44 | 4.0, 4.8 |
-| `ap`, `am` | 7.05, 7.11 | 8.3, 8.1 |
+| `ap`, `am` | 7.13, 7.19 | 8.3, 8.1 |
 | `inp`, `inm` | 3.27, 2.62 | 2.5, 1.8 |
 | `clk` | 6.62 | 8.3 |
 | `done_b` | 7.21 | 7.6 |
@@ -271,20 +271,20 @@ middle of the cell:
 | Bench | Figure | Extracted | Schematic | Limit |
 |---|---|---|---|---|
 | `comparator_decide` | `wrong_decisions` | 0 | 0 | at most 0 |
-| `comparator_decide` | `rdy_after_dec_ps` | 839.4 | 486.9 | at least 300 |
-| `comparator_decide` | `decide_ns` | 0.888 | 0.444 | |
-| `comparator_decide` | `offset_mv` | 0.683 | -0.125 | |
-| `comparator_decide` | `kick_top_mv`, `kick_bl_mv` | 0.327, 0.230 | 0.140, 0.126 | |
+| `comparator_decide` | `rdy_after_dec_ps` | 839.2 | 486.9 | at least 300 |
+| `comparator_decide` | `decide_ns` | 0.909 | 0.444 | |
+| `comparator_decide` | `offset_mv` | 0.375 | -0.125 | |
+| `comparator_decide` | `kick_top_mv`, `kick_bl_mv` | 0.170, 0.147 | 0.140, 0.126 | |
 | `sar_sequence` | `wrong_decisions` | 0 | 0 | at most 0 |
 | `sar_sequence` | `capture_errors` | 0 | 0 | at most 0 |
-| `sar_sequence` | `capture_slack_ps` | 929.1 | | at least 150 |
+| `sar_sequence` | `capture_slack_ps` | 929.3 | | at least 150 |
 | `sar_sequence`, ff | `wrong_decisions`, `capture_errors` | 0, 0 | | at most 0 |
-| `sar_sequence`, ff | `capture_slack_ps` | 628.3 | | at least 150 |
+| `sar_sequence`, ff | `capture_slack_ps` | 628.1 | | at least 150 |
 
 The rearranged comparator decides 0.26 ns sooner at ss than the first drawn one, and its threshold lies within
 0.7 mV of the schematic's. The `sar_sequence` figures come from the bench as it now stands, which runs to
 60.2 ns, just before the clock edge where the count register takes the last trial (`signoff sim` at ss and ff,
-2026-12-26). At ss every one of the 16 probe flops took every decision, so 929.1 ps is the longest probe delay
+2026-12-26). At ss every one of the 16 probe flops took every decision, so 929.3 ps is the longest probe delay
 and the true slack is at least that. The bench used to stop at 58 ns, 2.4 ns after the last strobe, and read
 the last trial's probes before the extracted comparator's `rdy` had clocked them; that read -19.9 ps at ss
 (design notes).
