@@ -439,3 +439,65 @@ bench now runs to 60.2 ns, just before the edge, and reads the probes there. Wit
 stands, every probe flop took every decision at ss (``capture_slack_ps`` 929.1, the longest probe delay) and the
 slack is 628.3 ps at ff (``signoff sim``, ss and ff, 2026-12-26). ``rdy`` still comes 0.84 ns after a decision
 at ss against 0.49 ns on the schematic, which the ``comparator_ready`` row keeps above its 300 ps floor.
+
+Clock power of the control logic
+--------------------------------
+
+The logic took 197 uW of the 478.7 uW that the column drew at tt in the 16-row range (``power_split``,
+2026-12-25), and most of it went into clocking. Every cycle the clock reached the four counter flops, four
+falling-edge copies of the counter, the two synchroniser flops, the sleep and ``valid`` flops, and the gate
+latches of the frame and count clocks. By the kit's Liberty a ``dfrtp_1`` or ``dfxtp_1`` takes about 0.04 pJ a
+cycle at its clock pin with its data still, 8 uW at 200 MHz, a ``dlxtn_1`` latch about 0.028 pJ and a
+``dlclkp_1`` gate about 0.026 pJ.
+
+The logic now clocks less:
+
+- The synchroniser, the sleep flop and ``valid`` are clocked by an ``or3_1`` of ``gclk`` with ``phase[0]`` and
+  ``phase[2]``, which passes edges 0 and 1 of each frame, and every edge while the column sleeps, because sleep
+  parks the counter in phase 7.
+- The half-cycle copy of the counter (``phase_n``) is held in four ``dlxtn_1`` latches that are open while
+  ``gclk`` is low, in place of four falling-edge flops.
+- The count register is clocked by the frame clock with ``conv_r`` as its enable, and its own clock gate is
+  gone.
+
+The counter moves only while ``gclk`` is high and one bit at an edge, so the OR cannot glitch. Its delay is
+shorter than a gate latch's, which helps the hold of the sleep and ``valid`` flops, whose D follows the counter.
+A first version clocked the power state through a ``dlclkp_1`` gate. In gate simulation with ``en`` low from
+power-up, the clock is parked from the start, so the gate latch never opens and holds an unknown value, and the
+first wake clocked the sleep flop as unknown and the frame counter never started. An OR gate holds no state.
+
+``tests/test_ctrl_gates.py`` runs the synthesised netlist in Icarus with ``en`` low from power-up, through
+every count of both ranges, a write and two sleeps. A comparison of every output change in the same
+testbench found the new netlist cycle for cycle identical to the previous one. A plain ngspice run of the
+synthesised logic alone as transistors at ff (1.98 V, 85 C, 2026-12-26), with ``en`` falling and rising again,
+entered and left sleep at the right edges. At the edge where the sleep flop takes its new value its D moved
+0.32 ns after the OR's clock edge.
+
+=================================== ============== ==============
+``power.active_uw`` at tt, uW       Before         After
+=================================== ============== ==============
+16 rows                             498.3          482.0
+8 rows                              443.6          424.0
+=================================== ============== ==============
+
+Both columns come from ``signoff sim`` on 2026-12-26 (the 8-row figure before the change is a plain ngspice run
+of the deck that ``signoff sim`` prepared for 16 rows, with ``rows`` set to 8). The figures before the change
+lie 16 to 20 uW above those of 2026-12-25. The cause was not looked into. The logic's own branch fell from
+197.0 to 182.1 uW in the 16-row range and from 173.7 to 157.6 uW in the 8-row range (``power_split``,
+2026-12-25 and 2026-12-26). The column still misses the 400 uW limit in both ranges, so the ``active_power``
+row stays open.
+
+``wake`` at tt in the 16-row range read 59.5 ns from enable to the first correct count and no error in the
+last count. ``counts`` at ss in the 16-row range read every count within one (count error 1, smallest decision
+margin 0.029 count, bitline level error up to 1.10 count at 16). The same deck with the previous sequencer in
+Icarus, run in plain ngspice, read exactly the same figures, so that miss does not come from this change.
+Both views hold the same transistor netlist around the sequencer. The ``sar`` netlist is unchanged.
+
+Follower tail below 60 uA
+-------------------------
+
+The follower is the second largest supply branch. With 22 of its 24 tail units (55 uA) the DAC is 2.84 mV from
+its final value at the ss strobe, and with 20 units (50 uA) 4.13 mV, against 1.94 mV with all 24 and a limit
+of 2.5 mV (plain ngspice runs of the ``dac_settle`` deck that ``signoff sim`` prepared at ss, 2026-12-26). The
+tail stays at 60 uA. A tail that is raised only while the DAC moves needs a control input, and the follower's
+ports are fixed by the top level, so that was not tried.

@@ -32,15 +32,22 @@ module imacol_core
 );
 
   logic sync1, sync2;
-  logic frame_gate, frame_clk, count_gate, count_clk;
+  logic state_clk, frame_gate, frame_clk;
   logic replica_ok;
   logic [3:0] waddr_r;
   logic [3:0] code;
   logic full;
   logic [4:0] result;
 
+  // Clock the power state at edges 0 and 1
+  // An OR gate does the gating, not a latch gate, because a gate latch powers up unknown while the clock is
+  // parked and would clock the state as unknown at the first wake in gate simulation. phase moves only while
+  // gclk is high and one bit at a time, so the OR cannot glitch. Sleep parks the counter in phase 7, which
+  // leaves the gate open on every edge while the column sleeps.
+  sky130_fd_sc_hd__or3_1 state_clock (.A(gclk), .B(phase[0]), .C(phase[2]), .X(state_clk));
+
   // Power state
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge state_clk or negedge rst_n)
     if (!rst_n) begin
       sync1 <= 1'b0;
       sync2 <= 1'b0;
@@ -50,7 +57,7 @@ module imacol_core
     end
 
   // Enter sleep at edge 1 of a frame that sampled en low; leave it once the synchroniser sees en.
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge state_clk or negedge rst_n)
     if (!rst_n)
       sleep <= 1'b1;
     else if (sleep)
@@ -67,16 +74,18 @@ module imacol_core
     else
       phase <= {phase[2:0], ~phase[3]};
 
-  always_ff @(negedge gclk)
-    phase_n <= phase;
+  // Delay the phase by half a cycle
+  // The latches open while gclk is low, and the counter moves only after a rising edge, so each latch
+  // output changes at the falling edge as a falling-edge flop would, for less clock power.
+  for (genvar i = 0; i < 4; i++) begin : phase_delay
+    sky130_fd_sc_hd__dlxtn_1 latch (.D(phase[i]), .GATE_N(gclk), .Q(phase_n[i]));
+  end
 
-  // Frame sync and clock gates
+  // Frame sync and clock gate
   assign frame_gate = phase_is(phase, 7) & ~sleep;
-  assign count_gate = frame_gate & conv_r;
   assign fsync = frame_gate;
 
   sky130_fd_sc_hd__dlclkp_1 frame_clock (.CLK(gclk), .GATE(frame_gate), .GCLK(frame_clk));
-  sky130_fd_sc_hd__dlclkp_1 count_clock (.CLK(gclk), .GATE(count_gate), .GCLK(count_clk));
 
   // Register the frame inputs at edge 0
   always_ff @(posedge frame_clk or posedge sleep)
@@ -118,13 +127,13 @@ module imacol_core
   assign full = range16_r ? &q & top : &q[3:1] & top;
   assign result = full ? (range16_r ? 5'd16 : 5'd8) : {1'b0, code};
 
-  always_ff @(posedge count_clk or posedge sleep)
+  always_ff @(posedge frame_clk or posedge sleep)
     if (sleep)
       count <= 5'd0;
-    else
+    else if (conv_r)
       count <= result;
 
-  always_ff @(posedge gclk or posedge sleep)
+  always_ff @(posedge state_clk or posedge sleep)
     if (sleep)
       valid <= 1'b0;
     else

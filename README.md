@@ -118,24 +118,25 @@ change on a clean clone, with `comparator_offset` added, took 2 616 s of wall ti
 
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
-`active_uw` exactly. Figures from that target on 2026-12-25, simulated from the schematic with the logic as
-transistors, in uW:
+`active_uw` exactly. Figures from that bench on 2026-12-26, after the clock changes of the design notes
+(`signoff sim benches/sweeps.toml power_split`, one range at a time), in uW:
 
 | Block | 16 rows | 8 rows | Plan budget |
 |---|---|---|---|
-| Logic | 197.0 | 173.7 | 170 |
-| Follower | 104.2 | 103.1 | 80 |
-| Wordline rail (`wl_bias`) | 60.9 | 55.6 | 30 with the drivers |
-| Wordline and write drivers | 34.7 | 17.5 | |
-| Comparator | 33.3 | 28.4 | 30 |
+| Logic | 182.1 | 157.6 | 170 |
+| Follower | 105.4 | 103.9 | 80 |
+| Wordline rail (`wl_bias`) | 64.4 | 57.0 | 30 with the drivers |
+| Wordline and write drivers | 35.5 | 17.6 | |
+| Comparator | 48.5 | 39.9 | 30 |
 | Bias mirrors, `ibias` pin included | 17.9 | 17.9 | 20 |
-| DAC | 17.4 | 14.4 | 5 |
-| Columns with precharge | 13.4 | 17.1 | 20 |
-| Total | 478.7 | 427.9 | 355 |
+| DAC | 17.1 | 14.2 | 5 |
+| Columns with precharge | 11.2 | 16.0 | 20 |
+| Total | 482.1 | 424.0 | 355 |
 
 The logic's branch includes the charge of the driver and DAC gate inputs, and the rail's includes the
-wordlines' charge. The follower's 60 uA tail is set by the DAC's settling at ss (design notes); a 40 uA tail
-leaves 8.8 mV at the strobe against 2.5 mV.
+wordlines' charge. The same split on 2026-12-25 gave 197.0 and 173.7 uW for the logic, and 33.3 and 28.4 uW
+for the comparator. The follower's 60 uA tail is set by the DAC's settling at ss (design notes). A 55 uA tail
+leaves 2.84 mV at the strobe against 2.5 mV.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
