@@ -188,7 +188,7 @@ xwriter blr blbr wenr vdd vdd vss write_driver
 xfollow blr vfull nb vdd vss follower
 xdac top vfull dac_rst_b dac_b3 dac_b2 dac_b1 dac_b0 dac_h vdd vss dac
 xcomp top bl cmp_clk dec rdy nb vdd vss comparator
-xdummyc vss blr vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.4 ad=0.39 as=0.39 pd=3.24 ps=3.24
+xdummyc vss blr vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 cvfull vfull vss 15f
 cclock cmp_clk vss 8f
 xdecload dec vss vss vdd vdd dec_load sky130_fd_sc_hd__inv_1

@@ -439,3 +439,90 @@ bench now runs to 60.2 ns, just before the edge, and reads the probes there. Wit
 stands, every probe flop took every decision at ss (``capture_slack_ps`` 929.1, the longest probe delay) and the
 slack is 628.3 ps at ff (``signoff sim``, ss and ff, 2026-12-26). ``rdy`` still comes 0.84 ns after a decision
 at ss against 0.49 ns on the schematic, which the ``comparator_ready`` row keeps above its 300 ps floor.
+
+Swing of the two ranges on the extracted column
+-----------------------------------------------
+
+On the extracted column the 16-row swing fell to 297 mV at tt and the 8-row swing stayed at 403 mV, 35.6 %
+apart (``level``, tt, 2026-12-26, before the changes below). The extracted netlist gives every wordline 2.1 to
+2.65 fF of wiring across the cells, while each driver still carried its own 2 fF estimate of the same wire. The
+32 wordlines of the 16-row range then took about 44 fC more than their 3 fF kick capacitors returned. In a
+shortened copy of the ``level`` deck (three 16-row steps and both 8-row frames, plain ngspice, tt) the 1 pF
+rail fell 43 mV within 0.4 ns of the rising edge and was still 12 mV low at the end of the 5 ns pulse,
+against 25 mV and a 10 ns pulse for the 16 wordlines of the 8-row range.
+
+The driver's wire load is now only the stub from the driver to the column edge (0.3 fF), because the column's
+netlist holds the rest. That alone left 22.6 % at tt in the shortened deck. A larger kick capacitor could
+balance one corner at a time. The wordline's charge is mostly the access devices' gate charge, which grows with
+their overdrive, while a capacitor on ``rd_on`` returns a charge set by ``vdd``. The table gives the ratio
+in the shortened deck (plain ngspice, 2026-12-26, the new devices without junction areas).
+
+=============================================== ====== ====== ====== ====== ======
+Kick, shortened ``level`` deck, ratio in %      tt     ss     ff     sf     fs
+=============================================== ====== ====== ====== ====== ======
+4.0 fF on ``rd_on``                             6.5    7.0    18.0   8.2    18.9
+4.5 fF on ``rd_on``                             3.2    4.5    9.6    2.2    9.6
+3.4 fF and an nfet copy w=1.05 on ``rd_on``     4.9    4.9    1.8    0.9    5.05
+3.2 fF on its own inverter, nfet copy w=1.2     4.7    3.8    3.2    1.8    4.9
+=============================================== ====== ====== ====== ====== ======
+
+The kick now comes in two parts. A 3.2 fF MIM capacitor returns the part of the charge that scales with
+``vdd``. An nfet of w=1.2 l=0.35 (0.6 of an access device), with its gate on ``rd_on`` and its source and drain
+on ``vwl``, returns its channel charge as ``rd_on`` rises past the rail, so this part follows the NMOS
+threshold as the access devices' gate charge does. With both parts on ``rd_on`` the capacitor's charge
+arrived before the wordlines drew theirs, and the rail rose 43 mV at tt and 57 mV at ss at each rising edge.
+The capacitor is therefore driven by its own minimum inverter from ``rd_b``, which rises with the wordline. The
+rise at the edge fell to 20 mV at tt and 16 mV at ss, and the ratio at ss from 4.9 to 1.5 %.
+
+With the changes the ``level`` bench reads the figures below (``signoff sim``, extracted column, 2026-12-26).
+
+======================================= ====== ====== ====== ====== ======
+``level``                               tt     ss     ff     sf     fs
+======================================= ====== ====== ====== ====== ======
+``swing16_mv``                          520.1  312.4  662.7  408.2  507.2
+``swing8_mv``                           494.9  322.5  648.2  409.2  531.3
+``swing_ratio_pct``                     4.85   3.26   2.19   0.24   4.74
+``level_error_max_count``               0.192  0.289  0.247  0.372  0.211
+``level_error_vfull_max_count``         0.149  0.326  0.296  0.125  0.219
+======================================= ====== ====== ====== ====== ======
+
+Before the changes, copies of the tt deck set to the other corners (plain ngspice, 2026-12-26) read ratios of
+42.2 % at ss, 41.7 % at ff, 41.0 % at sf and 45.1 % at fs, 16-row swings of 189 to 367 mV, and level errors
+against ``vfull`` of 1.22 count at ss and 0.59 count at sf, where the follower's offset is large against the
+small count step.
+
+The other benches that see the driver still pass (``signoff sim``, 2026-12-26). ``wl_edge`` reads 0.187 ns at
+ss and 0.092 ns at sf. ``wl_bias_settle`` reads 17.3 ns at ff to 28.2 ns at ss, which leaves 1.8 ns to the
+30 ns limit, since the copies' junctions and overlap add to the rail's load. ``margin`` in the 16-row range
+reads 493.1 mV at ss and 467.3 mV at ff (mean minus 4 sigma, the worse of two samples).
+
+``swing_match`` is met at every corner, with little margin at tt and fs. The 8-row swing is the smaller one
+at tt and the larger one at fs, and every kick tried left these two corners ten or more points of ratio
+apart, so no sizing of these two parts brings both much further in. The 16-row swing now spans 312 mV at ss
+to 663 mV at ff, outside the plan's window of 0.35 to 0.65 V at both ends. That spread, a factor of 2.1, is
+wider than the window's 1.86, so the window needs a change of the bias and not only of the rail. The rail
+still rises briefly at the falling edge of each read pulse before the kick pulls it down (by 15 mV at tt and
+35 mV at fs in the shortened deck).
+
+The level error against ``blr`` is now largest at mid-range and at 16, and it grows with the swing as the
+earlier note on the bitline level said. Against ``vfull`` it is 0.30 and 0.33 count at ff and ss, where
+``vfull`` sits on either side of ``blr`` by the follower's offset, so ``level_error`` stays open. The whole
+column at ss in the 16-row range read every count right with a smallest decision margin of 0.280 count, a
+``level_error_count`` of 0.324, and a ``vwl_lift_mv`` of 21.5 mV over the run and 7.7 mV within write frames
+(``counts``, ss, 16 rows, 2026-12-26). At tt in the 16-row range it read every count right with a
+``level_error_count`` of 0.162, a smallest decision margin of 0.172 count, and a ``vwl_lift_mv`` of 31.0 mV
+(10.5 mV within write frames). At ss in the 8-row range every count was right, with 0.151 count of level error,
+0.345 count of decision margin and 18.0 mV of lift (``counts``, tt and ss, 2026-12-26). The precharge release
+cancel was not redone, because count 0 reads -0.12 to -0.21 count and the cancel would, by estimate, move the
+mid-range counts, already the largest, up by about half as much.
+
+Two other copies were rejected. A thick-oxide nfet copy (``nfet_g5v0d10v5``, w=1 and w=2, l=0.5, with 4.2 fF)
+returned charge at ss as well, 14.0 and 27.2 % at tt. An lvt PMOS with its gate on ``rd_b`` and its well on
+``vwl``, meant to take charge back at the fast PMOS corners, took far too much, 27 to 40 % at tt, ss, ff and
+fs. An nfet copy of l=0.5 (w=0.84) read 2.4 % at tt but 6.0 % at ss and 7.1 % at fs.
+
+The ``level`` deck copies the top level's loads on the reference path instead of including the top level, and
+it still carried the bitline dummy of w=1.33 l=0.4 that the top level had dropped. It now uses the top level's
+w=0.6 l=0.6 device, which moved the largest level error against ``blr`` from 0.245 to 0.212 count at tt
+(full deck with an earlier sizing of the kick, plain ngspice), and a test compares those lines with the
+generator.

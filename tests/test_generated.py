@@ -90,3 +90,16 @@ def test_sar_probes_are_current():
     sys.path.insert(0, str(ROOT / "benches"))
     import make_sar_probes
     assert make_sar_probes.netlist() == (ROOT / "benches/sar_probes.sp").read_text()
+
+
+def test_level_deck_loads_follow_the_top_level():
+    """The level bench copies the top level's reference path, dummy and wire loads instead of including them."""
+    sys.path.insert(0, str(ROOT / "spice"))
+    import make_imacol
+    names = ("xfollow ", "xdac ", "xcomp ", "xdummyc ", "cvfull ", "cclock ")
+    top = [line.split(" $ ")[0].strip() for line in make_imacol.netlist().splitlines() if line.startswith(names)]
+    deck = [line.split(" $ ")[0].strip() for line in (ROOT / "benches/level.sp").read_text().splitlines()
+            if line.startswith(names)]
+    print(f"comparing {len(top)} top-level lines with the level deck")
+    assert len(top) == len(names)
+    assert deck == top
