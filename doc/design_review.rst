@@ -330,3 +330,18 @@ The rows below are faults that the corner, mismatch and layout work found in the
      - minor
      - The target reads each sample's own figures.
      - ``make mismatch-column``
+   * - 44
+     - On the extracted column every wordline driver still carried its own 2 fF estimate of the wordline wire
+       that the column's netlist now holds, and the 16-row swing fell to 297 mV at tt, 35.6 % below the 8-row
+       swing.
+     - serious
+     - The driver's wire load is the 0.3 fF stub to the column, and the wordline's charge is returned by a
+       3.2 fF capacitor on its own inverter and an nfet copy of the access devices.
+     - row ``swing_match`` (bench ``level``) at every corner
+   * - 45
+     - A clock gate latch on the power-state flops, tried to save clock power, never opened in gate
+       simulation when ``en`` was low from power-up, so the first wake clocked the sleep flop as unknown and
+       the frame counter never started.
+     - serious
+     - The power-state flops are clocked through an OR3 of ``gclk`` and two phase bits, which holds no state.
+     - ``tests/test_ctrl_gates.py`` (the synthesised logic through every count, a write and two sleeps)
