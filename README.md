@@ -39,52 +39,49 @@ being written by it.
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from one `signoff run signoff/imacol.toml` on
-2026-12-25 (the run after the SAR register change of the design notes), simulated from the schematic before the
-column was drawn, so no figure in this table comes from an extracted layout (see Drawn column below), and the
-model does not exist yet. The 8-row `counts`
-figures come from `signoff sim` runs of that bench at each corner on the same day, after the stimulus fix of the
-design notes. `counts` and `wake` simulate the logic in its mixed-signal view (see below); `power`, `standby` and
-`sar_sequence` simulate it as transistors, and the block benches hold no logic.
+Every figure below comes from one `signoff run signoff/imacol.toml` on 2026-12-26, after the wordline kick and
+comparator load changes of the design notes. Every bench that holds the column or the comparator simulates its
+extracted netlist (capacitance only), so the read margin, `count_typ` and every whole-column figure are figures
+of the drawn column and comparator; the other blocks are schematics, and the model does not exist yet. `counts`
+and `wake` simulate the logic in its mixed-signal view (see below); `power`, `standby` and `sar_sequence`
+simulate it as transistors, and the block benches hold no logic.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Count error, typical, 16-row range | at most 0.5 count | 0 | tt | met |
-| Count error, every corner, both ranges | at most 1 count | 0 | every corner, both ranges | met |
+| Count error, every corner, both ranges | at most 1 count | 0; 1 at ff in the 16-row range (12 to 15 read one high) | every corner, both ranges | met |
 | Code pairs out of order | at most 0 | 0 | every corner, both ranges | met |
 | Bitcells flipped by the pattern run | at most 0 | 0 | every corner, both ranges | met |
-| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 400.7 mV (each state apart: 405.6 and 395.9 mV) | sf, 16 rows, 2 mismatch samples | met |
+| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 401.1 mV (each state apart: 404.2 and 398.5 mV) | sf, 8 rows, 2 mismatch samples | met |
 | Enable to first correct count | at most 120 ns | 59.5 ns; 99.6 ns at ss (both ranges) and sf (16 rows) | all | met |
-| Active power at 25 MS/s | at most 400 uW | 478.7 uW (16 rows), 428.0 uW (8 rows) | tt | missed |
-| Power-down current | at most 3 uA | 1.94 uA | ff | met |
+| Active power at 25 MS/s | at most 400 uW | 504.6 uW (16 rows), 438.5 uW (8 rows) | tt | missed |
+| Power-down current | at most 3 uA | 2.06 uA | ff | met |
 | Follower phase margin with the DAC load | at least 60 deg | 71.1 deg | ss (worst) | met |
 | Model against the transistors | at most 0.25 count | not measured | | model not built |
-| Read margin against its normal fit, A*2 | at most 1.035 | 0.45 (each state apart: 0.76 and 0.58) | sf (worst) | met |
+| Read margin against its normal fit, A*2 | at most 1.035 | 0.52 (each state apart: 0.65 and 0.39) | sf (worst) | met |
 | Count of the frame that completes as `en` falls | 0 | 0 | every corner, both ranges | met |
-| Held bitline against the DAC span | at most 0.25 count | 0.25 at tt, 0.37 at ss and ff, 0.32 at fs, 0.21 at sf (16 rows); 0.10 to 0.23 (8 rows) | all | missed |
-| `vwl` above its settled level | at most 10 mV | 23.6 to 60.2 mV over the run | all | missed |
-| Wordline rise, 32 at once | at most 0.3 ns | 0.185 ns | ss (worst of ss, sf) | met |
-| `vwl` settled after power-down | at most 30 ns | 27.9 ns | ss (worst) | met |
+| Held bitline against the DAC span | at most 0.25 count | 0.34 at ss, 0.28 at ff, 0.23 at fs, 0.16 at tt, 0.13 at sf (16 rows); 0.06 to 0.16 (8 rows) | all | missed |
+| `vwl` above its settled level | at most 10 mV | 12.3 to 58.2 mV over the run | all | missed |
+| Wordline rise, 32 at once | at most 0.3 ns | 0.187 ns | ss (worst of ss, sf) | met |
+| `vwl` settled after power-down | at most 30 ns | 28.2 ns | ss (worst) | met |
 | Follower offset over the replica window | at most 2.5 mV | 11.7 mV (7.5 at tt) | sf (worst) | missed |
-| DAC error after the worst step, 45 % clock | at most 2.5 mV | 2.31 mV | ss | met |
+| DAC error after the worst step, 45 % clock | at most 2.5 mV | 1.91 mV | ss | met |
 | Wrong comparator decisions at a quarter count | 0 | 0 | every corner | met |
-| Comparator ready after its decision | at least 300 ps | 340 ps | ff (worst) | met |
+| Comparator ready after its decision | at least 300 ps | 556 ps | ff (worst) | met |
 | Wrong decisions through a conversion, both orders | 0 | 0 | every corner | met |
 | SAR register bits that differ from the decision | 0 | 0 | every corner | met |
-| Delay `dec` could add and still be taken | at least 150 ps | 388 ps | ff (worst; 635 ps at ss) | met |
-| 8-row swing against 16-row swing | at most 5 % | 20.7 % at tt, up to 32.9 % at fs | all | missed |
-| Comparator and follower random offset, sigma | at most 0.25 count | 0.54 and 0.59 at tt, 0.92 and 0.95 at ss, 0.42 to 0.82 at ff, sf and fs | 2 samples at every corner | missed |
+| Delay `dec` could add and still be taken | at least 150 ps | 628 ps | ff (worst; 929 ps at ss) | met |
+| 8-row swing against 16-row swing | at most 5 % | 4.84 % at tt, 4.76 % at fs, 0.53 to 3.30 % elsewhere | all | met |
+| Comparator and follower random offset, sigma | at most 0.25 count | 0.21 to 0.22 at tt, 0.30 and 0.32 at ss, 0.19 to 0.20 at ff, 0.24 and 0.26 at sf, 0.22 to 0.23 at fs | 2 samples at every corner | missed at ss and sf |
 
-The offset row was added after that run; its figures, and the swing row's at fs, come from the `.ci/run` of
-the same change on a clean clone that day, which also read every 8-row count exactly at every corner.
-
-The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts, from
-the same schematic runs (the 8-row row from the reruns after the stimulus fix):
+The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts, and
+the full-count swing of the main bitline, from the `counts` runs of the same sign-off run:
 
 | Range | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 16 rows | 0.32 | 0.06 | 0.09 | 0.38 | 0.23 |
-| 8 rows | 0.40 | 0.40 | 0.25 | 0.40 | 0.32 |
+| 16 rows, decision margin | 0.17 | 0.30 | 0.012 | 0.21 | 0.069 |
+| 8 rows, decision margin | 0.33 | 0.34 | 0.18 | 0.34 | 0.27 |
+| 16 rows, swing, mV | 509 | 317 | 674 | 396 | 517 |
 
 `follower_dc` also prints the offset in 16-row counts as if the full-count level sat at each point of its window
 (`offset_max_count`), since the bench holds no column to set the corner's own swing.
@@ -120,62 +117,61 @@ comparator's input or between the main bitline and the replica does (`offset_mis
 at 1.98 V (`ss_hv`), fast and hot at 1.62 V (`ff_lv`), and the passives against the transistors (`ff_rc_high`,
 fast devices with high resistance and capacitance, and `ss_rc_low`, the reverse, at their corners' supplies and
 temperatures). Figures from that target on 2026-12-26, on the extracted column and comparator, with the margin
-bench in the 16-row range and two mismatch samples:
+bench in the 16-row range and two mismatch samples, after the wordline kick and comparator load changes:
 
 | Row | Limit | ss_hv | ff_lv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
 | Follower phase margin, deg | at least 60 | 72.1 | 76.8 | 77.7 | 71.1 |
-| Wordline rise, ns | at most 0.3 | 0.065 | 0.076 | 0.057 | 0.127 |
-| `vwl` settled after power-down, ns | at most 30 | 23.7 | 20.2 | 18.8 | 26.6 |
+| Wordline rise, ns | at most 0.3 | 0.064 | 0.073 | 0.052 | 0.145 |
+| `vwl` settled after power-down, ns | at most 30 | 24.0 | 20.6 | 19.2 | 26.8 |
 | Follower offset, mV | at most 2.5 | 9.6 | 5.2 | 5.3 | 9.8 |
-| DAC error after the worst step, mV | at most 2.5 | 0.53 | 2.76 | 2.18 | 0.15 |
+| DAC error after the worst step, mV | at most 2.5 | 0.56 | 2.73 | 2.13 | 0.13 |
 | Wrong decisions at a quarter count | 0 | 0 | 0 | 0 | 0 |
-| Comparator ready after its decision, ps | at least 300 | 548 | 809 | 555 | 840 |
+| Comparator ready after its decision, ps | at least 300 | 548 | 809 | 555 | 841 |
 | Wrong decisions through a conversion | 0 | 0 | 0 | 0 | 0 |
 | SAR register bits that differ | 0 | 0 | 0 | 0 | 0 |
-| Delay `dec` could add, ps | at least 150 | 634 | 867 | 630 | 930 |
-| Read margin, mean minus 4 sigma, mV | at least 40 | 575 | 406 | 467 | 493 |
-| Each state apart (1 and 0), mV | | 579, 569 | 409, 399 | 472, 459 | 495, 486 |
-| Read margin's A*2 (each state apart) | at most 1.035 | 0.30 (0.65, 0.43) | 0.25 (0.69, 0.38) | 0.25 (0.58, 0.45) | 0.41 (0.79, 0.31) |
+| Delay `dec` could add, ps | at least 150 | 634 | 874 | 630 | 931 |
+| Read margin, mean minus 4 sigma, mV | at least 40 | 576 | 406 | 467 | 493 |
+| Each state apart (1 and 0), mV | | 579, 572 | 408, 402 | 470, 463 | 494, 488 |
+| Read margin's A*2 (each state apart) | at most 1.035 | 0.38 (0.68, 0.31) | 0.31 (0.74, 0.30) | 0.36 (0.62, 0.30) | 0.42 (0.75, 0.36) |
 
 Every block works at every crossing. The DAC misses its settling limit at `ff_lv`, which `signoff/pending` lists
 (`crossing_dac_settling`), and the follower's offset misses as it does at the sign-off corners.
 
 ### CPU time
 
-Time of each bench in that sign-off run, one thread a run and six runs at once, summed over its runs (wall time
-of each run, on a machine that other simulations shared for part of the time): `counts` 10 runs, 8 286 s
-(longest 1 088 s, a 16-row run; the 8-row reruns took 674 to 717 s of ngspice analysis each); `wake` 10 runs,
-5 042 s; `margin` 20 runs, 4 997 s; `power` 2 runs, 1 615 s; `level` 5 runs, 1 100 s; `sar_sequence` 5 runs,
-691 s; `wl_bias_settle` 399 s; `standby` 309 s; `wl_edge` 250 s; `comparator_decide` 143 s; the rest under
-40 s. `comparator_offset`, added after that run, took 267 to 298 s a run at tt, ss and sf, and runs 10 times.
-The whole run took 3 898 s in its `spec` check and 65 minutes of wall time at `-j 6`. `.ci/run` of the same
-change on a clean clone, with `comparator_offset` added, took 2 616 s of wall time on 8 cores, against an aim of
-30 minutes.
+Time of each bench in the sign-off run of the Results, one thread a run and eight runs at once, summed over its
+runs (wall time of each run from its folder's files): `counts` 10 runs, 5 930 s (longest 761 s, tt in the
+16-row range); `wake` 10 runs, 2 561 s; `comparator_offset` 10 runs, 2 520 s; `margin` 20 runs, 1 821 s;
+`level` 5 runs, 1 138 s; `power` 2 runs, 767 s; `sar_sequence` 5 runs, 631 s; `wl_bias_settle` 303 s;
+`standby` 233 s; `wl_edge` 177 s; `comparator_decide` 118 s; the rest under 40 s. That is 16 240 s in all,
+and the run took 2 100 s in its `spec` check and about 36 minutes of wall time at `-j 8`.
+`.ci/run` on a clean clone of this change has not been timed yet; its aim is 30 minutes on 8 cores.
 
 ### Active power by block
 
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
-`active_uw` exactly. Figures from that bench on 2026-12-26, after the clock changes of the design notes
-(`signoff sim benches/sweeps.toml power_split`, one range at a time), in uW:
+`active_uw` exactly. Figures from that target on 2026-12-26, on the design of the Results, in uW:
 
 | Block | 16 rows | 8 rows | Plan budget |
 |---|---|---|---|
-| Logic | 182.1 | 157.6 | 170 |
-| Follower | 105.4 | 103.9 | 80 |
-| Wordline rail (`wl_bias`) | 64.4 | 57.0 | 30 with the drivers |
-| Wordline and write drivers | 35.5 | 17.6 | |
-| Comparator | 48.5 | 39.9 | 30 |
+| Logic | 182.0 | 157.6 | 170 |
+| Follower | 101.9 | 102.5 | 80 |
+| Wordline rail (`wl_bias`) | 63.7 | 56.5 | 30 with the drivers |
+| Wordline and write drivers | 45.2 | 22.6 | |
+| Comparator | 56.0 | 47.6 | 30 |
 | Bias mirrors, `ibias` pin included | 17.9 | 17.9 | 20 |
-| DAC | 17.1 | 14.2 | 5 |
-| Columns with precharge | 11.2 | 16.0 | 20 |
-| Total | 482.1 | 424.0 | 355 |
+| DAC | 18.4 | 14.7 | 5 |
+| Columns with precharge | 19.6 | 19.2 | 20 |
+| Total | 504.6 | 438.5 | 355 |
 
 The logic's branch includes the charge of the driver and DAC gate inputs, and the rail's includes the
-wordlines' charge. The same split on 2026-12-25 gave 197.0 and 173.7 uW for the logic, and 33.3 and 28.4 uW
-for the comparator. The follower's 60 uA tail is set by the DAC's settling at ss (design notes). A 55 uA tail
-leaves 2.84 mV at the strobe against 2.5 mV.
+wordlines' charge. Against the split of 2026-12-25 (478.7 and 427.9 uW) the logic's clock change saved 15 and
+16 uW. The comparator drew 33.3 and 28.4 uW then, with diode loads on its schematic, and draws 56.0 and 47.6 uW
+drawn, with resistor loads and a 7.5 uA preamplifier. The drivers, with their new kick inverters, draw
+10.5 uW more in the 16-row range, and the columns 6.2 uW more with its wider swing. The follower's 60 uA tail is set by the DAC's settling at ss (design
+notes). A 55 uA tail leaves 2.84 mV at the strobe against 2.5 mV.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
@@ -211,6 +207,18 @@ The extracted devices alone give the schematic's figures exactly. The bitline wi
 362 mV, and the wordline wiring, about 2.6 fF a wordline, takes the rest: the rail droops further when 32
 wordlines rise, which the 8-row range with 16 feels half as much. This was found by running the extracted
 `level` deck with the wordlines' wire capacitors taken out (362 and 436 mV, 20.7 %).
+
+Each wordline driver has since dropped its own estimate of that wire and returns the wordline's charge in two
+parts that track the access devices (design notes). The `level` bench of the sign-off run in the Results then
+reads:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `swing16_mv` | 520.2 | 312.3 | 662.6 | 407.1 | 507.3 |
+| `swing8_mv` | 495.0 | 322.6 | 648.4 | 409.2 | 531.4 |
+| `swing_ratio_pct` | 4.84 | 3.30 | 2.14 | 0.53 | 4.76 |
+| `level_error_max_count` | 0.189 | 0.281 | 0.246 | 0.370 | 0.202 |
+| `level_error_vfull_max_count` | 0.142 | 0.339 | 0.294 | 0.125 | 0.214 |
 
 The decks made by `benches/make_stimulus.py` reach the storage nodes inside `xdut` by their extracted names
 (`xdut.xmain.xc3_q`), so `counts`, `wake`, `power` and `standby` no longer run with `--schematic`. Decks that
