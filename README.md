@@ -83,33 +83,39 @@ the full-count swing of the main bitline, from the `counts` runs of the same sig
 | 8 rows, decision margin | 0.33 | 0.34 | 0.18 | 0.34 | 0.27 |
 | 16 rows, swing, mV | 509 | 317 | 674 | 396 | 517 |
 
+At ff in the 16-row range counts 12 to 15 read one high, with a smallest decision margin of 0.012 count, where
+the held bitline sits 0.27 count past its ideal level.
+
 `follower_dc` also prints the offset in 16-row counts as if the full-count level sat at each point of its window
 (`offset_max_count`), since the bench holds no column to set the corner's own swing.
 
 ### Mismatch
 
 Outside CI, `make mismatch` runs the follower, cell and rail mismatch benches at tt, ss and sf with seeds 1 and
-2. Figures from `signoff sim` runs of those benches on 2026-12-25 on the schematic, the comparator's from `comparator_offset`, seed 1 / seed 2:
+2. Figures from that target on 2026-12-26, on the design of the Results, and the comparator's from the
+`comparator_offset` runs of the sign-off run, seed 1 / seed 2:
 
 | Figure | tt | ss | sf |
 |---|---|---|---|
-| Comparator offset sigma, mV (32 instances) | 16.2 / 17.8 | 24.1 / 25.8 | 26.1 / 28.4 |
-| Follower offset sigma, mV (40 instances) | 3.5 / 3.9 | 2.4 / 2.9 | 3.6 / 4.0 |
-| Cell discharge spread within a rail, % (96 cells) | 9.4 / 8.5 | 10.4 / 9.8 | 10.6 / 9.7 |
-| `vwl` sigma, mV (12 rails) | 9.2 / 9.1 | 9.0 / 8.8 | 9.4 / 9.2 |
-| 16-row full-count swing over rails, mV | 324 to 558 | 210 to 378 | 258 to 486 |
+| Comparator offset sigma, mV (32 instances) | 7.4 / 6.9 | 6.6 / 6.2 | 7.1 / 6.6 |
+| Follower offset sigma, mV (40 instances) | 2.6 / 3.3 | 2.8 / 3.5 | 2.8 / 3.5 |
+| Cell discharge spread within a rail, % (96 cells) | 8.9 / 7.4 | 10.4 / 8.5 | 10.2 / 8.4 |
+| `vwl` sigma, mV (12 rails) | 11.3 / 8.2 | 10.8 / 7.8 | 11.2 / 8.1 |
+| 16-row full-count swing over rails, mV | 398 to 636 | 244 to 412 | 313 to 545 |
 
 `make mismatch-column` runs the whole column (`counts`) at tt in the 16-row range with two mismatch samples, on the
-extracted column and comparator. On 2026-12-26 it read:
+extracted column and comparator. On 2026-12-26, on the design of the Results, it read:
 
 | Run | `count_error` | Smallest decision margin, count | `level_error_count` | Full-count swing, mV |
 |---|---|---|---|---|
-| No mismatch | 0 | 0.32 | 0.36 | 315 |
-| Sample 1 | 1 (twelve counts read one low) | 0.013 | 0.53 | 295 |
-| Sample 2 | 2 (twelve counts read one high, 12, 13 and 14 two high) | 0.030 | 0.64 | 341 |
+| No mismatch | 0 | 0.17 | 0.16 | 509 |
+| Sample 1 | 1 (six counts read one high) | 0.062 | 0.73 | 475 |
+| Sample 2 | 1 (eleven counts read one high) | 0.0004 | 0.72 | 540 |
 
-Each run took 656 to 668 s of ngspice analysis. The errors move every count of a sample alike, as an offset at the
-comparator's input or between the main bitline and the replica does (`offset_mismatch` in `signoff/pending`).
+Each run took 577 to 601 s of ngspice analysis. Before the wordline kick and comparator load changes the same
+target read a count error of 1 and 2 (twelve counts one low in one sample, one to two high in the other) with
+0.013 and 0.030 count of margin. The errors move most counts of a sample alike, as an offset at the comparator's
+input or between the main bitline and the replica does (`offset_mismatch` in `signoff/pending`).
 
 ### Crossings
 
