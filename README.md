@@ -152,7 +152,9 @@ runs (wall time of each run from its folder's files): `counts` 10 runs, 5 930 s 
 `level` 5 runs, 1 138 s; `power` 2 runs, 767 s; `sar_sequence` 5 runs, 631 s; `wl_bias_settle` 303 s;
 `standby` 233 s; `wl_edge` 177 s; `comparator_decide` 118 s; the rest under 40 s. That is 16 240 s in all,
 and the run took 2 100 s in its `spec` check and about 36 minutes of wall time at `-j 8`.
-`.ci/run` on a clean clone of this change has not been timed yet; its aim is 30 minutes on 8 cores.
+`.ci/run` on a clean clone of this change, with an empty HOME, took 1 984 s of wall time and 244 CPU minutes
+on 8 cores, against an aim of 30 minutes (1 800 s), and ended in SIGNOFF PASS for `column` and `comparator` and
+SIGNOFF OPEN for `imacol`.
 
 ### Active power by block
 
