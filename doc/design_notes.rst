@@ -624,3 +624,30 @@ it still carried the bitline dummy of w=1.33 l=0.4 that the top level had droppe
 w=0.6 l=0.6 device, which moved the largest level error against ``blr`` from 0.245 to 0.212 count at tt
 (full deck with an earlier sizing of the kick, plain ngspice), and a test compares those lines with the
 generator.
+
+Active power after the drawn core
+---------------------------------
+
+The ``power`` bench read 504.6 uW at tt in the 16-row range and 438.5 uW in the 8-row range in the sign-off
+run of 2026-12-26, against 478.7 and 427.9 uW on the schematic the day before, although the logic's clock change
+saved 15 uW. ``make power-split`` on the same design puts the rise in three branches: the comparator draws
+56.0 uW against 33.3 uW, with its resistor loads, its drawn wiring and the 7.5 uA preamplifier tail, the
+wordline drivers 45.2 uW against 34.7 uW, with their kick inverters, and the columns 19.6 uW against 13.4 uW,
+with the wider 16-row swing. No saving in those branches has been tried, and ``active_power`` stays open.
+
+DAC settling at the fast, hot, low-supply crossing
+--------------------------------------------------
+
+``dac_settle`` at ff, 1.62 V and 85 C leaves 2.73 mV at the strobe against 2.5 mV (``make crossings``,
+2026-12-26). Its locked row is judged at ss, where it reads 1.91 mV. A rerun of the crossing's deck with the
+bottom plates saved (plain ngspice) shows the cause: the step's charge pulls ``vfull`` about 20 mV below its
+final level 2 ns after the code changes, and the follower brings it back only to 2.8 mV short by the strobe.
+The bottom plates follow ``vfull`` within 1 mV by then. No fix has been tried, and the case is listed in
+``signoff/pending``.
+
+Summary line read by the mismatch-column target
+-----------------------------------------------
+
+The first ``make mismatch-column`` ran both samples and then failed, because it looked for the decision
+margin in the line that ``signoff sim`` prints for each run, which lists only the first figures of a run. The
+target now reads each sample's own figures from its run folder and fails unless both are there.

@@ -92,8 +92,9 @@ the held bitline sits 0.27 count past its ideal level.
 ### Mismatch
 
 Outside CI, `make mismatch` runs the follower, cell and rail mismatch benches at tt, ss and sf with seeds 1 and
-2. Figures from that target on 2026-12-26, on the design of the Results, and the comparator's from the
-`comparator_offset` runs of the sign-off run, seed 1 / seed 2:
+2. Figures from that target on 2026-12-26, on the design of the Results (the cells and rails on the extracted
+column, the follower on its schematic), and the comparator's from the `comparator_offset` runs of the sign-off
+run on the extracted comparator, seed 1 / seed 2:
 
 | Figure | tt | ss | sf |
 |---|---|---|---|
@@ -160,7 +161,8 @@ SIGNOFF OPEN for `imacol`.
 
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
-`active_uw` exactly. Figures from that target on 2026-12-26, on the design of the Results, in uW:
+`active_uw` exactly. Figures from that target on 2026-12-26, on the design of the Results (extracted column and
+comparator, the logic and the other blocks as schematics), in uW:
 
 | Block | 16 rows | 8 rows | Plan budget |
 |---|---|---|---|
@@ -217,8 +219,8 @@ wordlines rise, which the 8-row range with 16 feels half as much. This was found
 `level` deck with the wordlines' wire capacitors taken out (362 and 436 mV, 20.7 %).
 
 Each wordline driver has since dropped its own estimate of that wire and returns the wordline's charge in two
-parts that track the access devices (design notes). The `level` bench of the sign-off run in the Results then
-reads:
+parts that track the access devices (design notes). The `level` bench of the sign-off run in the Results, on the
+extracted column and comparator, then reads:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
