@@ -94,8 +94,8 @@ def main(figures=figures):
     """Print the figures of the run in SIGNOFF_DIR, or the named folder; fail on anything unread."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        rows = int(float(os.environ.get("SIGNOFF_ROWS", "16")))
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        rows = int(measure.setting("SIGNOFF_ROWS"))
+        vdd = measure.setting("SIGNOFF_VDD")
         if rows not in (8, 16):
             raise measure.MeasureError(f"rows is {rows}, not 8 or 16")
         for name, value in figures(folder, rows, vdd).items():

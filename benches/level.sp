@@ -212,7 +212,7 @@ xrdyload rdy vss vss vdd vdd rdy_load sky130_fd_sc_hd__inv_1
 set wr_vecnames
 set wr_singlescale
 save v(bl) v(blr) v(vfull) v(vwl) v(cmp_clk) v(read_hi) v(read_lo)
-tran 0.1n 655n
+tran 0.1n 655n 0 0.2n
 wrdata level.dat v(bl) v(blr) v(vfull) v(vwl) v(cmp_clk) v(read_hi) v(read_lo)
 rusage totcputime
 .endc

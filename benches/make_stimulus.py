@@ -111,12 +111,11 @@ def activation(weights, rows, count):
 
 def wake(rows):
     host = Host(rows, MIXED)
-    before = [activation(MIXED, rows, count) for count in ((6, 4) if rows == 16 else (4, 2))]
-    after = [activation(MIXED, rows, count) for count in ((7, 3, 9) if rows == 16 else (3, 1, 5))]
+    before = activation(MIXED, rows, 6 if rows == 16 else 4)
+    after = [activation(MIXED, rows, count) for count in ((7, 3) if rows == 16 else (3, 1))]
 
-    # convert, then power down in the middle of a frame
-    host.frame(act=before[0])
-    host.frame(act=before[1])
+    # power down in the middle of the first conversion
+    host.frame(act=before)
     host.sleep()
 
     # stay down long enough for the rail to discharge, then wake on a high clock phase
@@ -130,9 +129,9 @@ def wake(rows):
 
 def power(rows):
     host = Host(rows, [1] * 16)
-    for _ in range(5):
+    for _ in range(3):
         host.frame(act=0xFFFF)
-    host.window = (host.edges[1], host.edges[1] + 4 * FRAME)
+    host.window = (host.edges[1], host.edges[1] + 2 * FRAME)
     return host, host.edge + FRAME + 8e-9
 
 

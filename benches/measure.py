@@ -13,11 +13,19 @@ class MeasureError(Exception):
 
 # Reporting
 
+def setting(name):
+    """A corner setting that signoff passes in the environment; a run without it must not be judged."""
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set, so the run's corner is unknown")
+    return float(value)
+
+
 def report(figures):
     """Print figures(folder, vdd) for the run in SIGNOFF_DIR, or the folder named on the command line."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        vdd = setting("SIGNOFF_VDD")
         for name, value in figures(folder, vdd).items():
             print(f"{name} = {value:.6g}")
     except (MeasureError, OSError, KeyError, ValueError) as error:

@@ -17,7 +17,7 @@ rstop stop_time 0 1meg
 set wr_vecnames
 set wr_singlescale
 let stop = @vstop[dc]
-tran 0.1n $&stop
+tran 0.1n $&stop 0 0.2n
 wrdata wake.dat v(clk) v(valid) v(fsync) v(count0) v(count1) v(count2) v(count3) v(count4) v(xdut.vwl) v(xdut.vfull)
 rusage totcputime
 .endc

@@ -65,7 +65,7 @@ xreplica blr blbr wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl
 set num_threads=1
 option klu
 save v(vwl) v(pd) v(half)
-tran 20p 300n
+tran 20p 300n 0 0.1n
 meas tran t0 when v(pd)=v(half) fall=1
 meas tran vwl_final avg v(vwl) from=280n to=300n
 let error = abs(v(vwl) - vwl_final)

@@ -651,3 +651,53 @@ Summary line read by the mismatch-column target
 The first ``make mismatch-column`` ran both samples and then failed, because it looked for the decision
 margin in the line that ``signoff sim`` prints for each run, which lists only the first figures of a run. The
 target now reads each sample's own figures from its run folder and fails unless both are there.
+
+Run length of the sign-off benches
+----------------------------------
+
+The last clean-clone CI took 1 984 s against its aim of 1 800 s, and its ``spec`` check spent 14 760 s of runs
+on 8 cores (``counts`` 5 177 s, ``comparator_offset`` 2 592 s, ``wake`` 2 246 s, ``margin`` 1 615 s, ``level``
+922 s, ``power`` 760 s). The runs are shortened where they simulated more than their figures need.
+
+- ``wake`` powers down in the first conversion after the set-up frame and converts twice after enable, in
+  place of two conversions before and three after. The first count after enable comes at 59.5 ns and the second
+  at 99.5 ns, so a third, at 139.5 ns, could never be the first correct count within 120 ns. At tt in the
+  16-row range the run took 168 s against 271 s and read the same 59.5 ns (``signoff sim``, 2026-12-26).
+- ``power`` averages over two full-count frames in place of four, since every frame of that run is the same:
+  504.8 against 504.6 uW at tt in the 16-row range, in 270 s against 392 s.
+- ``wl_bias_settle`` bounds its step at 0.1 ns in place of 20 ps. The rail spends most of its 300 ns settled,
+  and the settling time is read where the error crosses 5 mV, which the solver's own step control resolves:
+  28.20 ns at ss either way, in 13 s against 58 s.
+- ``counts``, ``wake`` and ``level`` bound their step at 0.2 ns in place of 0.1 ns. Most of their time
+  points are set by the edges, so this saves 11 to 19 % in ``counts`` and 25 to 35 % in ``level``.
+
+The table compares the step bounds on the same decks (``signoff sim`` or plain ngspice reruns of the decks that
+it prepared, 2026-12-26).
+
+========================================= ========= ========= =========
+Figure                                    0.05 ns   0.1 ns    0.2 ns
+========================================= ========= ========= =========
+``counts``, tt, 16 rows, decision margin            0.170     0.175
+``counts``, tt, 16 rows, level error                0.158     0.160
+``counts``, ss, 16 rows, decision margin            0.299     0.280
+``counts``, ss, 16 rows, level error                0.337     0.333
+``counts``, ff, 16 rows, decision margin            0.012     0.021
+``counts``, ff, 16 rows, level error                0.280     0.272
+``counts``, ff, 16 rows, ``vwl_lift_mv``            34.7      41.5
+``counts``, tt, 16 rows, swing, mV                  509.3     500.4
+``level``, ss, ``swing16_mv``             321.1     312.3     321.0
+``level``, ss, ``level_error_8_count``    0.258     0.262     0.202
+``level``, ss, ``swing_ratio_pct``        1.41      3.30      2.38
+========================================= ========= ========= =========
+
+Every count read the same at each bound. The swing and the level error at ss move by up to 3 % and 0.06
+count between bounds, and the 0.05 ns run does not side with either, so those figures carry a numerical spread
+of that size at any of these steps. The rail's peak lift is the least settled figure. It is a spike at the end
+of a read pulse, and it moved by up to 10 mV in single frames. Two cuts were tried and not kept. Four-nanosecond
+preamplifier sweeps in ``comparator_offset`` saved 10 % of its points and left the threshold figures
+unchanged, but the preamplifier gain read 3.4 in place of 4.9, because the output had not caught up with the
+ramp near its zero. A 0.2 ns bound in ``power`` and ``standby`` saved nothing, since the logic's edges set
+their steps.
+
+The post scripts took the supply as 1.8 V when ``SIGNOFF_VDD`` was not set, so a rerun of an ss deck by hand
+read a swing of 498 mV for 318 mV. They now stop with an error when the supply or the range is not given.

@@ -345,3 +345,10 @@ The rows below are faults that the corner, mismatch and layout work found in the
      - serious
      - The power-state flops are clocked through an OR3 of ``gclk`` and two phase bits, which holds no state.
      - ``tests/test_ctrl_gates.py`` (the synthesised logic through every count, a write and two sleeps)
+   * - 46
+     - The whole-column post scripts took the supply as 1.8 V when ``SIGNOFF_VDD`` was missing, so a run at
+       another corner, read without its settings, printed a 16-row swing of 498 mV where the bitline swung
+       318 mV, and no error.
+     - minor
+     - The scripts stop with an error when ``SIGNOFF_VDD`` or ``SIGNOFF_ROWS`` is not set.
+     - ``tests/test_posts.py``

@@ -55,7 +55,7 @@ def test_expected_counts_follow_the_written_weights():
 def test_wake_counts_differ_from_frame_to_frame():
     sys.path.insert(0, str(ROOT / "benches"))
     import make_stimulus
-    for rows, expected in ((16, [6, 4, 7, 3, 9]), (8, [4, 2, 3, 1, 5])):
+    for rows, expected in ((16, [6, 7, 3]), (8, [4, 3, 1])):
         host, _ = make_stimulus.wake(rows)
         assert host.codes == expected
         assert all(first != second for first, second in zip(host.codes, host.codes[1:]))

@@ -37,3 +37,27 @@ def test_sar_sequence_without_its_table_fails(tmp_path):
     import sar_post
     with pytest.raises(measure.MeasureError):
         sar_post.figures(tmp_path, 1.8)
+
+
+def test_run_without_its_supply_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_ROWS", "16")
+    monkeypatch.setattr(sys, "argv", ["counts_post.py", str(tmp_path)])
+    assert counts_post.main() == 1
+    assert "SIGNOFF_VDD is not set" in capsys.readouterr().out
+    assert measure.report(lambda folder, vdd: {"figure": vdd}) == 1
+
+
+def test_run_without_its_range_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.delenv("SIGNOFF_ROWS", raising=False)
+    monkeypatch.setattr(sys, "argv", ["counts_post.py", str(tmp_path)])
+    assert counts_post.main() == 1
+    assert "SIGNOFF_ROWS is not set" in capsys.readouterr().out
+
+
+def test_supply_reaches_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setattr(sys, "argv", ["post.py", str(tmp_path)])
+    assert measure.report(lambda folder, vdd: {"vdd_v": vdd}) == 0
+    assert "vdd_v = 1.62" in capsys.readouterr().out
