@@ -674,8 +674,7 @@ on 8 cores (``counts`` 5 177 s, ``comparator_offset`` 2 592 s, ``wake`` 2 246 s,
 The table compares the step bounds on the same decks (``signoff sim`` or plain ngspice reruns of the decks that
 it prepared, 2026-12-26).
 
-========================================= ========= ========= =========
-Figure                                    0.05 ns   0.1 ns    0.2 ns
+========================================= ========= ========= ==Figure                                    0.05 ns   0.1 ns    0.2 ns
 ========================================= ========= ========= =========
 ``counts``, tt, 16 rows, decision margin            0.170     0.175
 ``counts``, tt, 16 rows, level error                0.158     0.160
@@ -701,3 +700,97 @@ their steps.
 
 The post scripts took the supply as 1.8 V when ``SIGNOFF_VDD`` was not set, so a rerun of an ss deck by hand
 read a swing of 498 mV for 318 mV. They now stop with an error when the supply or the range is not given.
+=======
+Clock power of the frame counter
+--------------------------------
+
+The logic's branch still read 182.0 uW of the 504.6 uW at tt in the 16-row range (``power_split``,
+2026-12-26). To see where it went, ``build/ctrl.spice`` was run alone in plain ngspice at tt with the
+``power`` bench's frames (every product on, ``dec`` held high as at count 16) and with every group of cells
+on its own supply sense. The driver and DAC inputs were modelled as 4.7 fF each, ``pre_b`` and ``preb_b`` as
+20 fF and ``cmp_clk`` as 10 fF. It read 179.1 uW in the 16-row range and 155.3 uW in the 8-row range over two
+frames. OpenSTA's ``report_power`` with the kit's tt Liberty and a VCD of the same frames from Icarus put
+the cells in the same order but read 285 uW in all, so only its order was used.
+
+The counter's four flops, its four half-cycle latches, the frame clock gate and the clock-stop OR2 that drove
+them took 65.6 uW, although each counter bit changes at only two edges of the eight. The logic now clocks
+each of them only when it changes:
+
+- Each counter bit has its own clock, an ``or2_1`` of ``gclk`` with an ``xnor2_1`` that is high while the
+  bit equals its next value. Exactly one bit changes at an edge, so no flop's D pin moves at its own clock
+  edge, and the XNOR changes only while ``gclk`` is high.
+- Each half-cycle latch is opened by the clock of the next bit, which is low exactly in the half cycle after
+  its own bit changed. A latch that opens twice a frame would keep a value from before a sleep, or from
+  power-up, into the first edges after a wake, so the latches are now ``dlrtn_1`` cleared by sleep to phase 7.
+  Bit 3 is stored inverted, since the kit has no latch with a set input.
+- The frame clock gate is clocked by bit 3's clock, which passes edges 0 and 4. ``conv_r`` still follows
+  ``phase[3]`` at edge 0 by the gate's delay, as the ``arm`` term needs.
+- ``gclk`` now reaches six gate inputs and no flop, so the clock-stop OR2 is an ``or2_2`` in place of the
+  ``or2_4``. A test checks that no flop or latch of the synthesised netlist is clocked by ``gclk``.
+
+In the same plain ngspice run the logic read 154.5 uW in the 16-row range. These runs were made before the
+replica flag's flop below was placed by hand, which changed only Yosys's mapping of the count logic.
+
+============================================= ======== ========
+Logic alone at tt, 16 rows, uW                Before   After
+============================================= ======== ========
+Counter flops                                 21.6     12.6
+Counter clock gates (``or2_1``, ``xnor2_1``)  0        8.0
+Half-cycle latches                            16.9     8.6
+Clock-stop OR2                                19.9     8.8
+Frame clock gate and ``frame_clk``            7.2      4.8
+Frame registers (31 flops)                    17.5     17.7
+Power-state flops and their OR3               6.1      6.3
+SAR capture gates                             14.2     14.0
+SAR flops                                     13.4     12.7
+Read gates, with their loads                  21.4     20.8
+Strobe AND2, with ``cmp_clk``                 7.5      7.5
+Other gates                                   33.5     32.7
+Total                                         179.1    154.5
+============================================= ======== ========
+
+With the counter change alone, before the OR2 was resized, the 8-row range read 135.6 uW against 155.3 uW.
+
+=================================== ============== ==============
+``power.active_uw`` at tt, uW       Before         After
+=================================== ============== ==============
+16 rows                             504.6          481.3
+8 rows                              438.5          415.6
+=================================== ============== ==============
+
+The figures before the change are those of the sign-off run of 2026-12-26, and those after come from
+``signoff sim`` on 2026-12-26 with the logic as it now stands. ``make power-split`` on the same day put the
+logic's branch at 157.3 uW against 182.0 uW in the 16-row range and at 133.4 uW against 157.6 uW in the 8-row
+range, and moved no other branch by as much as 1 uW. The column still misses the 400 uW limit in both ranges,
+so the ``active_power`` row stays open.
+
+Each counter output now comes one OR2 later after its clock edge. Runs of the logic alone as transistors at ss
+(1.62 V, -20 C) and ff (1.98 V, 85 C) with a 45 % clock, through conversions, a sleep and a wake (plain
+ngspice, 2026-12-26, at ff before the replica flop was placed by hand), were compared with the previous
+netlist before every clock edge. They delivered the same counts with ``valid`` at the same edges and the same
+number of ``pre_b`` pulses. At ss the read pulse and the precharge release moved 0.21 ns later with both
+edges, so the pulse keeps its width. The outputs from the half-cycle latches (``dac_rst_b`` and the return of
+the DAC bits after the last strobe) moved 0.43 to 0.57 ns later, and ``cmp_clk`` moved less than 0.1 ns. At ff
+no edge moved by more than the 0.1 ns step of the saved waveforms. The mixed-signal view runs the sequencer in
+Icarus with a fixed 0.3 ns delay, so ``counts`` and ``wake`` do not see these shifts. ``power`` sees them at
+tt.
+
+The first ``wake`` run of the new logic (tt, 16 rows) failed: the first frame after reset converted instead of writing the
+replica, and ``fsync`` was missing from the next frame. In the mixed-signal view ``rst_n`` is low from time
+zero, so the inferred flop of ``replica_ok``, which clears on a falling edge of ``rst_n``, was never cleared.
+It used to be cleared by chance, at the unknown-to-known edge of ``frame_clk`` while ``rst_n`` was low, and
+the new frame clock gives no such edge. The flop is now the kit's ``dfrtp_1`` placed by hand, whose model
+clears on the reset level. A short plain ngspice run of the mixed-signal logic alone at tt then wrote the
+replica in the first frame and gave the previous view's outputs at every clock edge of its 160 ns.
+
+``tests/test_ctrl_gates.py`` still passes, and every output change of its testbench is the same, at the same
+time, as with the previous netlist. ``wake`` at tt in the 16-row range read 59.5 ns from enable to the first
+correct count and no error in the last count. ``counts`` at ss in the 16-row range read every count right
+(count error 0) with a smallest decision margin of 0.318 count and a ``level_error_count`` of 0.330.
+``sar_sequence`` made no wrong decision and no capture error at any corner, with 628.1 ps (ff) to
+929.3 ps (ss) of capture slack (``signoff sim``, 2026-12-26). The SAR register's netlist is unchanged.
+
+Three parts were left as they are. The SAR capture gates each see every ``rdy`` pulse, but they are what
+makes the capture safe by construction, and a gate in front of them would see the same pulses. The frame
+registers take their clock once a frame, which the ports need. The read gates, the strobe and the other gates
+mostly drive the blocks' own inputs.

@@ -352,3 +352,11 @@ The rows below are faults that the corner, mismatch and layout work found in the
      - minor
      - The scripts stop with an error when ``SIGNOFF_VDD`` or ``SIGNOFF_ROWS`` is not set.
      - ``tests/test_posts.py``
+   * - 47
+     - With the frame counter clocked bit by bit, the first frame after reset converted instead of writing the
+       replica in the mixed-signal view, because the inferred ``replica_ok`` flop clears on a falling edge of
+       ``rst_n``, which is low from time zero, and had been cleared only by an unknown-to-known clock edge.
+     - serious
+     - ``replica_ok`` is the kit's ``dfrtp_1``, whose model clears on the reset level. The synchroniser and
+       sleep flops are still inferred the same way (``signoff/pending``, ``reset_flops``).
+     - ``wake`` at tt in the 16-row range; ``tests/test_ctrl_gates.py``

@@ -38,6 +38,8 @@ module imacol_core
   logic [3:0] code;
   logic full;
   logic [4:0] result;
+  logic [3:0] next, settled, bit_clk;
+  logic phase_n_top_b;
 
   // Clock the power state at edges 0 and 1
   // An OR gate does the gating, not a latch gate, because a gate latch powers up unknown while the clock is
@@ -67,25 +69,43 @@ module imacol_core
 
   // Frame counter
   // A Johnson code changes one bit an edge, so every phase window decodes without hazards.
+  // Each bit is clocked only at the edges where it changes: its OR gate passes gclk while the bit differs from
+  // its next value. Exactly one bit changes at an edge, so no D pin moves at its own flop's edge. The XNOR
+  // changes only while gclk is high, which keeps the OR from glitching.
   // Reset parks it in phase 7 so that the first edge after wake is edge 0.
-  always_ff @(posedge gclk or posedge sleep)
-    if (sleep)
-      phase <= 4'b1000;
-    else
-      phase <= {phase[2:0], ~phase[3]};
+  assign next = {phase[2:0], ~phase[3]};
+
+  for (genvar i = 0; i < 4; i++) begin : counter
+    sky130_fd_sc_hd__xnor2_1 hold (.A(phase[i]), .B(next[i]), .Y(settled[i]));
+    sky130_fd_sc_hd__or2_1 clock (.A(gclk), .B(settled[i]), .X(bit_clk[i]));
+
+    always_ff @(posedge bit_clk[i] or posedge sleep)
+      if (sleep)
+        phase[i] <= i == 3;
+      else
+        phase[i] <= next[i];
+  end
 
   // Delay the phase by half a cycle
-  // The latches open while gclk is low, and the counter moves only after a rising edge, so each latch
-  // output changes at the falling edge as a falling-edge flop would, for less clock power.
-  for (genvar i = 0; i < 4; i++) begin : phase_delay
-    sky130_fd_sc_hd__dlxtn_1 latch (.D(phase[i]), .GATE_N(gclk), .Q(phase_n[i]));
+  // After bit i changes, bit i+1 changes at the next edge, so the low half of bit i+1's clock is exactly the
+  // half cycle after bit i moved. Each latch opens only then and changes at that falling edge, as a
+  // falling-edge flop would. Sleep clears the latches to phase 7, so that no latch holds a stale or power-up
+  // value when the counter restarts; bit 3 is held inverted because the kit has no latch with a set input.
+  for (genvar i = 0; i < 3; i++) begin : phase_delay
+    sky130_fd_sc_hd__dlrtn_1 latch (.D(phase[i]), .GATE_N(bit_clk[i+1]), .RESET_B(~sleep), .Q(phase_n[i]));
   end
+
+  sky130_fd_sc_hd__dlrtn_1 phase_delay_top (.D(~phase[3]), .GATE_N(bit_clk[0]), .RESET_B(~sleep),
+                                            .Q(phase_n_top_b));
+  assign phase_n[3] = ~phase_n_top_b;
 
   // Frame sync and clock gate
   assign frame_gate = phase_is(phase, 7) & ~sleep;
   assign fsync = frame_gate;
 
-  sky130_fd_sc_hd__dlclkp_1 frame_clock (.CLK(gclk), .GATE(frame_gate), .GCLK(frame_clk));
+  // Clock the frame registers from bit 3's clock, which passes only edges 0 and 4
+  // The gate's delay then keeps conv_r behind phase[3] at edge 0, as the arm term needs.
+  sky130_fd_sc_hd__dlclkp_1 frame_clock (.CLK(bit_clk[3]), .GATE(frame_gate), .GCLK(frame_clk));
 
   // Register the frame inputs at edge 0
   always_ff @(posedge frame_clk or posedge sleep)
@@ -109,11 +129,11 @@ module imacol_core
 
   // Replica set-up survives sleep
   // The sleep term keeps D steady while the gate latch may still hold its power-up state.
-  always_ff @(posedge frame_clk or negedge rst_n)
-    if (!rst_n)
-      replica_ok <= 1'b0;
-    else
-      replica_ok <= replica_ok | (en & ~sleep);
+  // The flop is the kit's own cell, whose model clears on the reset level. An inferred flop clears only on
+  // an edge, and with rst_n low from time zero the mixed-signal view gave it none, so the first frame
+  // after reset converted instead of writing the replica.
+  sky130_fd_sc_hd__dfrtp_1 replica_done (.CLK(frame_clk), .D(replica_ok | (en & ~sleep)), .RESET_B(rst_n),
+                                         .Q(replica_ok));
 
   // Select rows
   always_comb

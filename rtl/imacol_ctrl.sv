@@ -48,10 +48,11 @@ module imacol_ctrl
 
   // Stop the clock at the pin
   // Both sleep and en change only while clk is high, so the OR never glitches and parks gclk high.
+  // gclk reaches six gate inputs and no flop, so a 2x drive is enough.
   assign stop = sleep & ~en;
   assign pd = stop;
 
-  sky130_fd_sc_hd__or2_4 clock_stop (.A(clk), .B(stop), .X(gclk));
+  sky130_fd_sc_hd__or2_2 clock_stop (.A(clk), .B(stop), .X(gclk));
 
   // Sequence the frame
   imacol_core core (.gclk, .rst_n, .en, .range16, .act, .we, .waddr, .wdata, .q, .top, .sleep, .phase,

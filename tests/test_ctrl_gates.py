@@ -1,6 +1,7 @@
 # Synthesised control logic through whole frames in Icarus
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -67,3 +68,27 @@ def test_unknown_count_fails(tmp_path):
         delivered(["count x valid 1"])
     with pytest.raises(AssertionError):
         delivered(["count 3 valid x"])
+
+
+def cell_inputs(gates_text, net):
+    """Cell type and pin of every connection to one net of the gate netlist."""
+    found = []
+    for cell in re.finditer(r"(sky130_fd_sc_hd__\w+)\s+\S+\s*\((.*?)\);", gates_text, re.S):
+        for pin, connected in re.findall(r"\.(\w+)\(([^()]*)\)", cell.group(2)):
+            if connected.strip() == net:
+                found.append((cell.group(1), pin))
+    return found
+
+
+def test_gclk_clocks_no_flop():
+    assert GATES.exists(), "build/ctrl_gates.v is missing (make logic)"
+    loads = [(cell, pin) for cell, pin in cell_inputs(GATES.read_text(), "\\core.gclk") if pin != "X"]
+    print(f"gclk loads: {loads}")
+    assert 0 < len(loads) <= 6
+    assert not [cell for cell, _ in loads if re.search(r"__(df|dl|sdf)", cell)]
+
+
+def test_gclk_load_check_catches_a_flop():
+    text = ("sky130_fd_sc_hd__or2_2 stop (.A(clk), .B(pd), .X(\\core.gclk ));\n"
+            "sky130_fd_sc_hd__dfrtp_1 bit (.CLK(\\core.gclk ), .D(d), .RESET_B(r), .Q(q));\n")
+    assert cell_inputs(text, "\\core.gclk") == [("sky130_fd_sc_hd__or2_2", "X"), ("sky130_fd_sc_hd__dfrtp_1", "CLK")]

@@ -161,20 +161,21 @@ SIGNOFF OPEN for `imacol`.
 
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
-`active_uw` exactly. Figures from that target on 2026-12-26, on the design of the Results (extracted column and
-comparator, the logic and the other blocks as schematics), in uW:
+`active_uw` exactly. Figures from that target on 2026-12-26 in uW, on the design of the Results (extracted
+column and comparator, the logic and the other blocks as schematics) and again with the frame counter clocked
+bit by bit (design notes, "Clock power of the frame counter"):
 
-| Block | 16 rows | 8 rows | Plan budget |
-|---|---|---|---|
-| Logic | 182.0 | 157.6 | 170 |
-| Follower | 101.9 | 102.5 | 80 |
-| Wordline rail (`wl_bias`) | 63.7 | 56.5 | 30 with the drivers |
-| Wordline and write drivers | 45.2 | 22.6 | |
-| Comparator | 56.0 | 47.6 | 30 |
-| Bias mirrors, `ibias` pin included | 17.9 | 17.9 | 20 |
-| DAC | 18.4 | 14.7 | 5 |
-| Columns with precharge | 19.6 | 19.2 | 20 |
-| Total | 504.6 | 438.5 | 355 |
+| Block | 16 rows | 8 rows | 16 rows, counter by bit | 8 rows, counter by bit | Plan budget |
+|---|---|---|---|---|---|
+| Logic | 182.0 | 157.6 | 157.3 | 133.4 | 170 |
+| Follower | 101.9 | 102.5 | 101.4 | 102.3 | 80 |
+| Wordline rail (`wl_bias`) | 63.7 | 56.5 | 63.0 | 56.7 | 30 with the drivers |
+| Wordline and write drivers | 45.2 | 22.6 | 46.0 | 23.0 | |
+| Comparator | 56.0 | 47.6 | 56.1 | 47.8 | 30 |
+| Bias mirrors, `ibias` pin included | 17.9 | 17.9 | 17.9 | 17.9 | 20 |
+| DAC | 18.4 | 14.7 | 18.8 | 14.8 | 5 |
+| Columns with precharge | 19.6 | 19.2 | 20.3 | 19.5 | 20 |
+| Total | 504.6 | 438.5 | 480.9 | 415.4 | 355 |
 
 The logic's branch includes the charge of the driver and DAC gate inputs, and the rail's includes the
 wordlines' charge. Against the split of 2026-12-25 (478.7 and 427.9 uW) the logic's clock change saved 15 and
@@ -182,6 +183,9 @@ wordlines' charge. Against the split of 2026-12-25 (478.7 and 427.9 uW) the logi
 drawn, with resistor loads and a 7.5 uA preamplifier. The drivers, with their new kick inverters, draw
 10.5 uW more in the 16-row range, and the columns 6.2 uW more with its wider swing. The follower's 60 uA tail is set by the DAC's settling at ss (design
 notes). A 55 uA tail leaves 2.84 mV at the strobe against 2.5 mV.
+
+Clocking each counter bit only at the edges where it changes took a further 24.7 and 24.2 uW off the logic's
+branch, and no other branch moved by as much as 1 uW.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
