@@ -675,8 +675,7 @@ The table compares the step bounds on the same decks (``signoff sim`` or plain n
 it prepared, 2026-12-26).
 
 ========================================= ========= ========= ==Figure                                    0.05 ns   0.1 ns    0.2 ns
-========================================= ========= ========= =========
-``counts``, tt, 16 rows, decision margin            0.170     0.175
+========================================= ========= ========= ==``counts``, tt, 16 rows, decision margin            0.170     0.175
 ``counts``, tt, 16 rows, level error                0.158     0.160
 ``counts``, ss, 16 rows, decision margin            0.299     0.280
 ``counts``, ss, 16 rows, level error                0.337     0.333
@@ -794,3 +793,176 @@ Three parts were left as they are. The SAR capture gates each see every ``rdy`` 
 makes the capture safe by construction, and a gate in front of them would see the same pulses. The frame
 registers take their clock once a frame, which the ports need. The read gates, the strobe and the other gates
 mostly drive the blocks' own inputs.
+=======
+Rail lift at the read edges and in writes, second attempt
+---------------------------------------------------------
+
+Before this change ``counts`` read a ``vwl_lift_mv`` of 58.2 mV at fs and 31.0 mV at tt in the 16-row range
+(``signoff sim``, 2026-12-26). At fs the peak came in the first write frame after reset, while all 16 replica
+wordlines were held at ``vdd``. The rail rose 58 mV over 4 ns and settled back only after the frame. With the
+wordline at ``vdd`` the lvt pull-up's source is the wordline, its gate (``rd_b``) is also at ``vdd``, and at
+85 C it leaks into the rail, which the follower's 15 uA tail alone has to take away. Without the pull-up the
+rail stays within 0.5 mV through the same frame (``counts``, fs, 16 rows, the capacitor-only kick of the next
+note). In a shortened ``level`` deck (three 16-row steps at count 16 and both 8-row frames, plain ngspice,
+extracted column) the rail also rose at both edges of each read pulse:
+
+- At the rising edge by 22.6 mV at tt, because the kick returned up to 57 fC before the wordlines drew theirs
+  (ideal rail, below), and then stayed 11 mV high because it returned 16.5 fC more than they took.
+- At the falling edge by 37 mV at fs. The rising ``rd_b`` coupled through the pull-up onto the wordline while
+  the nfet still joined it to the rail. The kick's return then pulled the rail down by about 200 mV, which the
+  follower refilled over 10 ns.
+
+A copy of the 32 drivers on an ideal rail at the settled ``vwl`` level gives the charge of each edge. The rail's
+current is integrated over the edge, and the lead is the highest charge returned before the wordlines catch up.
+The table lists those figures in fC at tt and fs, without the lvt pull-up (plain ngspice, 2026-12-26).
+
+================================================ ===================== =====================
+Kick from a 3.2 fF capacitor, no nfet copy        lead, net at tt        lead, net at fs
+================================================ ===================== =====================
+Inverter pull-up w=0.42 l=0.15                    60.1, -10.2            74.7, +4.3
+Inverter pull-up w=0.42 l=0.25                    25.7, -10.3            32.3, +4.3
+Inverter pull-up w=0.42 l=0.35                    14.7, -10.3            17.6, +4.3
+Inverter pull-up w=0.42 l=0.5                     4.1, -10.3             4.5, +4.3
+Inverter pull-up w=0.42 l=0.8                     0.3, -10.6             4.2, +4.2
+================================================ ===================== =====================
+
+The wordlines without any kick take 194.5 fC at tt, 215.9 at ss, 167.0 at ff, 187.8 at sf and 198.1 at fs. The
+3.2 fF capacitor returns 184.5, 213.9, 154.2, 166.0 and 202.7 fC. With l=0.5 the kick lags the wordlines by at
+most 130 fC at tt, a dip that the follower refills, and it no longer leads them.
+
+The driver now reaches the rail through its nfet alone. ``wl_edge`` confirms that the nfet raises the wordlines
+fast enough on its own. The wordline's pull-down is driven by a ``nor3_1`` of ``rd``, ``rd_on`` and ``wr``, so
+it turns off before the nfet turns on and on only after the nfet is off. The kick's inverter pulls up through a
+w=0.42 l=0.5 PMOS. The nfet copy is cut to w=0.42 l=0.15, since the wordlines take less charge without the
+pull-up's channel. It is kept, because without it the 16-row swing falls 10 % below the 8-row one at ff (next
+note).
+
+With the change the benches read the figures below (``signoff sim``, extracted column, 2026-12-26). The figures
+before the change come from the note on the swing of the two ranges on the extracted column, and at fs from a
+``counts`` rerun on the same design.
+
+======================================= ================ ================ ================ ================ ================
+``level``, before and after             tt               ss               ff               sf               fs
+======================================= ================ ================ ================ ================ ================
+``swing16_mv``                          520.1, 500.3     312.4, 332.2     662.7, 638.2     408.2, 403.9     507.2, 590.5
+``swing8_mv``                           494.9, 488.4     322.5, 333.9     648.2, 646.4     409.2, 412.4     531.3, 563.6
+``swing_ratio_pct``                     4.85, 2.38       3.26, 0.52       2.19, 1.28       0.24, 2.10       4.74, 4.55
+``level_error_max_count``               0.192, 0.205     0.289, 0.269     0.247, 0.223     0.372, 0.353     0.211, 0.187
+======================================= ================ ================ ================ ================ ================
+
+================================= ================= =================
+``counts``, 16 rows, before/after  tt                fs
+================================= ================= =================
+``count_error``                   0, 0              0, 0
+``decision_margin_count``         0.172, 0.183      0.069, 0.029
+``level_error_count``             0.162, 0.161      0.226, 0.277
+``vwl_lift_mv``                   31.0, 10.7        58.2, 17.3
+``vwl_write_lift_mv``             10.5, 10.7        10.0, 10.2
+``swing_mv``                      not given, 496    517, 598
+================================= ================= =================
+
+``wl_edge`` reads 0.104 ns at ss (0.187 ns before) and 0.070 ns at sf (0.092 ns before), and ``wl_bias_settle``
+reads 27.8 ns at ss (28.2 ns before). ``standby`` reads 1.95 uA at ff (2.06 uA before). ``margin`` in the 16-row
+range reads 494.5 mV at ss and 471.5 mV at ff (mean minus 4 sigma, the worse of two samples, 493.1 and 467.3 mV
+before). The lift is cut to a third at fs and tt and is still above the 10 mV of ``rail_during_writes``. At fs
+the larger swing raises the bow of the level error to 0.277 count and halves the smallest decision margin,
+although every count still reads right. At ss every count read right, with a smallest decision margin of 0.333
+count (0.280 before), a level error of 0.259 count (0.324) and a lift of 16.6 mV (21.5). At ff counts 12 to 15
+still read one high, as before, with a smallest decision margin of 0.023 count (0.012), a level error of 0.271
+count and a lift of 11.7 mV (``counts``, ss and ff, 16 rows). The swing that ``counts`` reads is 339 mV at ss
+and 664 mV at ff (317 and 674 mV before), so by that measure the window is still missed at both ends. On the
+ideal rail the 32 drivers now take 215 fC from the rail per pulse at tt against 267 fC before, about 2 uW less
+at 25 MS/s by estimate. ``power`` was not run.
+
+Three causes are left. At fs the copy and the capacitor return about 20 fC more than the wordlines take, and the
+rail rises by up to 17 mV at the read edges. At ss the rail stays up to 11 mV high through the pulse and reaches
+16.6 mV above its settled level at its end, where the rising ``rd_b`` lifts the kick node and ``rd_on`` above
+``vdd`` before they fall (20 fC into the ideal rail at tt). In the write frames the rail dips by 10 mV and then
+overshoots by 10.2 mV at fs (``counts``, fs, 16 rows, the capacitor-only kick of the next note). A deck with the
+bias, the rail, the follower and the comparator, with ``blr`` held at 0 V for 10 ns, reproduces this. ``nb``
+falls 20 mV while ``blr`` is low and rises 40 mV above its level when ``blr`` returns, and ``vwl`` follows with
+-12.6 and +6.6 mV (plain ngspice, fs, 2026-12-26). A low-pass filter on the rail's ``nb`` gates would cost
+start-up time that ``rail_wake`` does not have, and a bias line of its own changes the ports of ``bias`` and
+``wl_bias``, which the block benches instantiate. Neither was tried, and ``rail_during_writes`` stays open.
+
+Kick sizes after the pass-device change
+---------------------------------------
+
+Without the lvt pull-up the kick's size was chosen again in the shortened ``level`` deck (plain ngspice,
+2026-12-26). The table lists the 16-row swing in mV, the swing ratio in % and the rail's highest lift in mV,
+over the whole deck, at each corner.
+
+===================================================== ================ ================ ================ ================ ================
+Kick, shortened ``level`` deck                         tt               ss               ff               sf               fs
+===================================================== ================ ================ ================ ================ ================
+Before the change (lvt pull-up, 3.2 fF, copy w=1.2)   520, 4.8, 24.0   311, 3.9, 26.5   657, 1.4, 35.5   not run          503, 5.8, 37.1
+3.2 fF alone                                          455, 4.2, 3.0    317, 3.5, 10.8   562, 10.3, 4.1   not run          534, 1.7, 6.3
+3.04 fF and a copy w=0.42 l=0.15                      474, 1.3, 6.6    316, 3.8, 10.9   609, 4.8, 7.6    381, 6.6, 3.8    562, 1.4, 10.7
+3.2 fF and a copy w=0.42 l=0.15 (kept)                498, 2.0, 10.6   333, 0.3, 12.7   634, 2.1, 8.1    400, 3.0, 4.8    590, 4.6, 15.7
+3.2 fF alone, nfet pull-up on ``rd_on`` beside PMOS   447, 5.4, 3.0    not run          558, 10.9, 7.3   354, 12.4, 3.0   529, 2.5, 4.8
+===================================================== ================ ================ ================ ================ ================
+
+With the capacitor alone ``counts`` read a lift of 10.3 mV at fs in the 16-row range, all of it in the write
+frames, and a level error of 0.247 count (``signoff sim``, fs, 16 rows, 2026-12-26), but the 8-row swing ran
+10.3 % above the 16-row one at ff in the shortened deck. The MIM capacitor's low corner at ff cuts its charge by
+24 % against fs at the same ``vdd``, while the wordlines take 16 % less. The nfet copy returns most at the fast
+NMOS corners and restores the balance at ff, and it over-returns at fs, which raises the 16-row swing and the
+lift there. The smaller capacitor left sf at 6.6 %. An nfet beside the kick inverter's pull-up, with its gate on
+``rd_on`` so that the kick follows the wordline's own threshold, cut the kick's lag but not the deficit at ff
+and sf. A standard PMOS (w=1 l=0.35) with its gate on ``rd_b`` and source, drain and well on ``vwl`` took 95 to
+117 fC at every corner on the ideal rail, without the split between sf and fs that the kick needs, so it was not
+tried further.
+
+Swing of the 16-row range over the corners
+------------------------------------------
+
+The 16-row full-count swing is close to 16 cells times the cell current times the 5 ns pulse over the bitline's
+capacitance. A DC deck with the bias, the rail, the 32 idle drivers and both columns measured each term at its
+settled ``vwl`` (plain ngspice, 2026-12-26):
+
+============================================================ ====== ====== ====== ====== ======
+DC, settled rail                                              tt     ss     ff     sf     fs
+============================================================ ====== ====== ====== ====== ======
+``vwl``, mV                                                  666    705    618    650    676
+Replica stack current, drain at the follower gate, uA        2.59   2.12   2.93   2.27   2.89
+Cell current at ``vwl``, bitline at ``vdd`` - 0.25 V, uA     2.71   2.09   3.22   2.31   3.09
+Mirror output headroom (``vdd`` - ``gate``), V                0.51   0.18   0.85   0.34   0.70
+Bitline capacitance, fF                                      427    489    379    427    429
+============================================================ ====== ====== ====== ====== ======
+
+The replica should carry 2.5 uA. At tt, ss and ff, each nb copy into the lvt mirror carries 2.62, 2.53 and
+2.70 uA, because its drain sits at 0.89 to 1.59 V against the bias diode's 0.68 to 0.78 V, and each mirror
+output gives 0.99, 0.84 and 1.08 of its diode's current, because the output's source-drain voltage is 0.18 V at
+ss and 0.85 V at ff against the diode's 0.73 and 0.40 V. The cell also draws 10 % more than the replica at ff,
+where the bitline sits 0.6 V above the replica's drain. With the bitline capacitance, which is 15 % high at ss
+and 11 % low at ff, the cell current sets a spread of 1.99 in the swing between ff and ss. With the kept driver
+the rail's mean level during the 16-row pulse lies between 2.4 mV above (fs) and 4.5 mV below (sf) its settled
+level in the shortened deck, which moves the swing by a few percent.
+
+Two changes to the replica's current were tried in the shortened ``level`` deck with the kept driver or the
+capacitor-only kick:
+
+- Mirror devices of w=18 l=3 instead of w=6 l=1, and lvt devices for the follower and its level shift, which
+  give the mirror output 80 mV more headroom. The replica then carries 2.42 uA at ss and 2.78 uA at ff, and with
+  the capacitor-only kick the 16-row swing read 468, 366, 549, 421 and 522 mV at tt, ss, ff, sf and fs, inside
+  the window at every corner. The mirror's gates then take 92.4 ns to charge after power-down at ss against the
+  30 ns of ``rail_wake`` (``wl_bias_settle``, ``signoff sim``, ss, 2026-12-26), so the change was rejected.
+- The lvt follower and level shift alone, with the kept driver. The 16-row swing read 352 mV at ss and 657 mV at
+  ff, so one end of the window is still missed, and the ratio of the two is 1.87 against the window's 1.86. It
+  shortens the start-up to 25.0 ns at ss (a plain ngspice copy of the ``wl_bias_settle`` deck, with the
+  capacitor-only kick). The lvt follower's leakage in power-down at ff was not measured, because ``standby`` was
+  not run with it, so the change is not kept.
+
+The window needs a replica current that does not depend on the mirror's headroom, within the start-up time. The
+present swing, with the kept driver, is given in the first note above.
+
+Write pull-up leakage in power-down
+-----------------------------------
+
+The review of the changed driver found that each driver's write pull-up (``pfet_01v8`` w=1 l=0.15), off with
+the full supply across it while the wordline is held low, leaks 52 nA at ff, 1.98 V and 85 C, 1.68 uA for the
+32 drivers against the plan's 0.4 uA for the analog blocks and drivers together (the review's deck of the
+driver alone). The whole column read 1.95 uA at ff, so this one device took most of the power-down current.
+The pull-up is now l=0.35, which leaks a few pA by the review's deck and slows the write edge at ss from 0.3
+to 0.7 ns with 10 fF, well inside the two-cycle write. ``standby`` at ff now reads 0.205 uA (``signoff sim``,
+2026-12-26).

@@ -360,3 +360,41 @@ The rows below are faults that the corner, mismatch and layout work found in the
      - ``replica_ok`` is the kit's ``dfrtp_1``, whose model clears on the reset level. The synchroniser and
        sleep flops are still inferred the same way (``signoff/pending``, ``reset_flops``).
      - ``wake`` at tt in the 16-row range; ``tests/test_ctrl_gates.py``
+   * - 48
+     - In the first write frame at fs, with 16 replica wordlines at ``vdd``, the lvt pull-up of each driver
+       (source on the wordline, gate at ``vdd``) leaks into the rail at 85 C, and the rail rose 58 mV; at the
+       end of each read the rising ``rd_b`` coupled through it onto the rail. The fix of row 11 held the gate at
+       ``vdd`` but did not stop the channel's leakage.
+     - serious
+     - The driver reaches the rail through its nfet alone, its pull-down is released only after the nfet's
+       gate has fallen, and the kick's inverter pulls up slowly so that the kick does not lead the wordline. This
+       replaces the lvt pull-up of rows 1 and 11. The changed driver was measured in a copy of the design and
+       reviewed by reading, from the specification and the changed plan alone, before it entered the design
+       (rows 49 to 51).
+     - row ``rail_during_writes`` (``counts.vwl_lift_mv``), 17.3 mV at fs against 58.2; row ``wordline_rise``
+   * - 49
+     - With the wordline held low in power-down, each driver's write pull-up (``pfet_01v8`` w=1 l=0.15) leaks
+       52 nA at ff, 1.98 V, 85 C, so the 32 drivers take 1.68 uA, against the plan's 0.4 uA for the analog
+       blocks and drivers together (review deck of the driver alone). The whole column read 1.95 uA at ff
+       (``standby``), inside its 3 uA limit.
+     - serious (reported as blocking against the plan's budget)
+     - The write pull-up is l=0.35, which leaks pA. The write edge slows from 0.3 to 0.7 ns at ss with 10 fF,
+       inside the two-cycle write.
+     - row ``standby_current``; ``counts`` at ss and fs (writes)
+   * - 50
+     - The kick returns a charge that scales with ``vdd`` while the wordlines take one that scales with
+       ``vwl``, so 32 rising wordlines leave a floating 1 pF rail 49 mV high at ff and 24 mV low at ss, and the
+       review's stand-in column swings 0.854 V at ff and 0.317 V at ss (review decks with its own bitcell and a
+       5 uA follower sink).
+     - serious
+     - None yet. On the design the rail's lift is 11.7 mV at ff and the 16-row swing 339 to 664 mV
+       (``counts``), outside the 0.35 to 0.65 V window at both ends. Kick sizes tried are in the design notes.
+     - ``signoff/pending`` (``rail_during_writes``, ``reference_swing``); ``level`` and ``counts``
+   * - 51
+     - At ss, -20 C the pass nfet's threshold with its source at ``vwl`` is 0.946 V against 0.893 V of gate
+       drive, so the wordline ends its edge in weak inversion, 29 mV short of ``vwl`` at 0.3 ns, and the pass
+       device's threshold mismatch reaches the cell current (1.3 % per 15 mV at ss, 0.04 % at tt).
+     - minor
+     - None yet. The shortfall is common to the main and replica rows, and ``wordline_rise`` (10 to 90 %)
+       reads 0.104 ns at ss. An lvt pass device (76 mV of overdrive) is the proposed fix, not tried.
+     - ``signoff/pending`` (``driver_pass_threshold``); ``make mismatch`` (cell spread at ss)
