@@ -697,6 +697,10 @@ unchanged, but the preamplifier gain read 3.4 in place of 4.9, because the outpu
 ramp near its zero. A 0.2 ns bound in ``power`` and ``standby`` saved nothing, since the logic's edges set
 their steps.
 
+The clean-clone CI with these changes, and with the driver and counter changes below, took 2 299 s of wall time
+and 16 779 s of runs (2026-12-26). The machine then ran the same ``level`` deck in 238.6 s of CPU time against
+182.2 s that morning, so the two CI times do not compare directly, and CI time stays open.
+
 The post scripts took the supply as 1.8 V when ``SIGNOFF_VDD`` was not set, so a rerun of an ss deck by hand
 read a swing of 498 mV for 318 mV. They now stop with an error when the supply or the range is not given.
 =======

@@ -39,12 +39,12 @@ being written by it.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/imacol.toml` on 2026-12-26, after the wordline kick and
-comparator load changes of the design notes. Every bench that holds the column or the comparator simulates its
-extracted netlist (capacitance only), so the read margin, `count_typ` and every whole-column figure are figures
-of the drawn column and comparator; the other blocks are schematics, and the model does not exist yet. `counts`
-and `wake` simulate the logic in its mixed-signal view (see below); `power`, `standby` and `sar_sequence`
-simulate it as transistors, and the block benches hold no logic.
+Every figure below comes from the `signoff run signoff/imacol.toml` of `.ci/run` on a clean clone on 2026-12-26,
+after the wordline driver and frame counter changes of the design notes. Every bench that holds the column or
+the comparator simulates its extracted netlist (capacitance only), so the read margin, `count_typ` and every
+whole-column figure are figures of the drawn column and comparator; the other blocks are schematics, and the
+model does not exist yet. `counts` and `wake` simulate the logic in its mixed-signal view (see below); `power`,
+`standby` and `sar_sequence` simulate it as transistors, and the block benches hold no logic.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -52,18 +52,18 @@ simulate it as transistors, and the block benches hold no logic.
 | Count error, every corner, both ranges | at most 1 count | 0; 1 at ff in the 16-row range (12 to 15 read one high) | every corner, both ranges | met |
 | Code pairs out of order | at most 0 | 0 | every corner, both ranges | met |
 | Bitcells flipped by the pattern run | at most 0 | 0 | every corner, both ranges | met |
-| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 401.1 mV (each state apart: 404.2 and 398.5 mV) | sf, 8 rows, 2 mismatch samples | met |
-| Enable to first correct count | at most 120 ns | 59.5 ns; 99.6 ns at ss (both ranges) and sf (16 rows) | all | met |
-| Active power at 25 MS/s | at most 400 uW | 504.6 uW (16 rows), 438.5 uW (8 rows) | tt | missed |
-| Power-down current | at most 3 uA | 2.06 uA | ff | met |
+| Read margin, mean minus 4 sigma (stretch 80 mV) | at least 40 mV | 403.6 mV (each state apart: 402.6 and 396.2 mV) | sf, 2 mismatch samples | met |
+| Enable to first correct count | at most 120 ns | 59.5 ns; 99.5 ns at ss (both ranges) and sf (16 rows) | all | met |
+| Active power at 25 MS/s | at most 400 uW | 477.0 uW (16 rows), 413.9 uW (8 rows) | tt | missed |
+| Power-down current | at most 3 uA | 0.205 uA | ff | met |
 | Follower phase margin with the DAC load | at least 60 deg | 71.1 deg | ss (worst) | met |
 | Model against the transistors | at most 0.25 count | not measured | | model not built |
-| Read margin against its normal fit, A*2 | at most 1.035 | 0.52 (each state apart: 0.65 and 0.39) | sf (worst) | met |
+| Read margin against its normal fit, A*2 | at most 1.035 | 0.78 (each state apart: 0.36 and 0.53) | ss (worst) | met |
 | Count of the frame that completes as `en` falls | 0 | 0 | every corner, both ranges | met |
-| Held bitline against the DAC span | at most 0.25 count | 0.34 at ss, 0.28 at ff, 0.23 at fs, 0.16 at tt, 0.13 at sf (16 rows); 0.06 to 0.16 (8 rows) | all | missed |
-| `vwl` above its settled level | at most 10 mV | 12.3 to 58.2 mV over the run | all | missed |
-| Wordline rise, 32 at once | at most 0.3 ns | 0.187 ns | ss (worst of ss, sf) | met |
-| `vwl` settled after power-down | at most 30 ns | 28.2 ns | ss (worst) | met |
+| Held bitline against the DAC span | at most 0.25 count | 0.27 at fs and ff, 0.251 at ss, 0.16 at tt, 0.13 at sf (16 rows); 0.06 to 0.14 (8 rows) | all | missed |
+| `vwl` above its settled level | at most 10 mV | 7.8 mV at ss (8 rows); 10.1 to 16.6 mV elsewhere | all | missed |
+| Wordline rise, 32 at once | at most 0.3 ns | 0.104 ns | ss (worst of ss, sf) | met |
+| `vwl` settled after power-down | at most 30 ns | 27.8 ns | ss (worst) | met |
 | Follower offset over the replica window | at most 2.5 mV | 11.7 mV (7.5 at tt) | sf (worst) | missed |
 | DAC error after the worst step, 45 % clock | at most 2.5 mV | 1.91 mV | ss | met |
 | Wrong comparator decisions at a quarter count | 0 | 0 | every corner | met |
@@ -71,20 +71,21 @@ simulate it as transistors, and the block benches hold no logic.
 | Wrong decisions through a conversion, both orders | 0 | 0 | every corner | met |
 | SAR register bits that differ from the decision | 0 | 0 | every corner | met |
 | Delay `dec` could add and still be taken | at least 150 ps | 628 ps | ff (worst; 929 ps at ss) | met |
-| 8-row swing against 16-row swing | at most 5 % | 4.84 % at tt, 4.76 % at fs, 0.53 to 3.30 % elsewhere | all | met |
-| Comparator and follower random offset, sigma | at most 0.25 count | 0.21 to 0.22 at tt, 0.30 and 0.32 at ss, 0.19 to 0.20 at ff, 0.24 and 0.26 at sf, 0.22 to 0.23 at fs | 2 samples at every corner | missed at ss and sf |
+| 8-row swing against 16-row swing | at most 5 % | 4.43 % at fs, 0.50 to 2.76 % elsewhere | all | met |
+| Comparator and follower random offset, sigma | at most 0.25 count | 0.22 to 0.24 at tt, 0.28 and 0.31 at ss, 0.22 to 0.23 at ff, 0.24 and 0.26 at sf, 0.22 at fs | 2 samples at every corner | missed at ss and sf |
 
 The smallest decision margin of a conversion, the distance between `bl` and the DAC at a strobe, in counts, and
 the full-count swing of the main bitline, from the `counts` runs of the same sign-off run:
 
 | Range | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 16 rows, decision margin | 0.17 | 0.30 | 0.012 | 0.21 | 0.069 |
-| 8 rows, decision margin | 0.33 | 0.34 | 0.18 | 0.34 | 0.27 |
-| 16 rows, swing, mV | 509 | 317 | 674 | 396 | 517 |
+| 16 rows, decision margin | 0.19 | 0.33 | 0.029 | 0.21 | 0.038 |
+| 8 rows, decision margin | 0.33 | 0.36 | 0.18 | 0.35 | 0.27 |
+| 16 rows, swing, mV | 501 | 341 | 656 | 398 | 590 |
 
-At ff in the 16-row range counts 12 to 15 read one high, with a smallest decision margin of 0.012 count, where
-the held bitline sits 0.27 count past its ideal level.
+At ff in the 16-row range counts 12 to 15 read one high, with a smallest decision margin of 0.029 count, where
+the held bitline sits 0.26 to 0.27 count past its ideal level. The 16-row swing misses the plan's window of
+0.35 to 0.65 V by 9 mV at ss and 6 mV at ff (`reference_swing` in `signoff/pending`).
 
 `follower_dc` also prints the offset in 16-row counts as if the full-count level sat at each point of its window
 (`offset_max_count`), since the bench holds no column to set the corner's own swing.
@@ -92,9 +93,9 @@ the held bitline sits 0.27 count past its ideal level.
 ### Mismatch
 
 Outside CI, `make mismatch` runs the follower, cell and rail mismatch benches at tt, ss and sf with seeds 1 and
-2. Figures from that target on 2026-12-26, on the design of the Results (the cells and rails on the extracted
-column, the follower on its schematic), and the comparator's from the `comparator_offset` runs of the sign-off
-run on the extracted comparator, seed 1 / seed 2:
+2. Figures from that target on 2026-12-26, before the wordline driver and frame counter changes of the design
+notes (the cells and rails on the extracted column, the follower on its schematic), and the comparator's from
+the `comparator_offset` runs of the sign-off run of that design on the extracted comparator, seed 1 / seed 2:
 
 | Figure | tt | ss | sf |
 |---|---|---|---|
@@ -105,7 +106,7 @@ run on the extracted comparator, seed 1 / seed 2:
 | 16-row full-count swing over rails, mV | 398 to 636 | 244 to 412 | 313 to 545 |
 
 `make mismatch-column` runs the whole column (`counts`) at tt in the 16-row range with two mismatch samples, on the
-extracted column and comparator. On 2026-12-26, on the design of the Results, it read:
+extracted column and comparator. On 2026-12-26, before the wordline driver and frame counter changes, it read:
 
 | Run | `count_error` | Smallest decision margin, count | `level_error_count` | Full-count swing, mV |
 |---|---|---|---|---|
@@ -124,7 +125,8 @@ input or between the main bitline and the replica does (`offset_mismatch` in `si
 at 1.98 V (`ss_hv`), fast and hot at 1.62 V (`ff_lv`), and the passives against the transistors (`ff_rc_high`,
 fast devices with high resistance and capacitance, and `ss_rc_low`, the reverse, at their corners' supplies and
 temperatures). Figures from that target on 2026-12-26, on the extracted column and comparator, with the margin
-bench in the 16-row range and two mismatch samples, after the wordline kick and comparator load changes:
+bench in the 16-row range and two mismatch samples, after the wordline kick and comparator load changes and
+before the wordline driver and frame counter changes:
 
 | Row | Limit | ss_hv | ff_lv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
@@ -148,22 +150,28 @@ Every block works at every crossing. The DAC misses its settling limit at `ff_lv
 ### CPU time
 
 Time of each bench in the sign-off run of the Results, one thread a run and eight runs at once, summed over its
-runs (wall time of each run from its folder's files): `counts` 10 runs, 5 930 s (longest 761 s, tt in the
-16-row range); `wake` 10 runs, 2 561 s; `comparator_offset` 10 runs, 2 520 s; `margin` 20 runs, 1 821 s;
-`level` 5 runs, 1 138 s; `power` 2 runs, 767 s; `sar_sequence` 5 runs, 631 s; `wl_bias_settle` 303 s;
-`standby` 233 s; `wl_edge` 177 s; `comparator_decide` 118 s; the rest under 40 s. That is 16 240 s in all,
-and the run took 2 100 s in its `spec` check and about 36 minutes of wall time at `-j 8`.
-`.ci/run` on a clean clone of this change, with an empty HOME, took 1 984 s of wall time and 244 CPU minutes
-on 8 cores, against an aim of 30 minutes (1 800 s), and ended in SIGNOFF PASS for `column` and `comparator` and
-SIGNOFF OPEN for `imacol`.
+runs (wall time of each run from its folder's files): `counts` 10 runs, 6 656 s (longest 872 s, tt in the
+16-row range); `comparator_offset` 10 runs, 2 914 s; `margin` 20 runs, 2 190 s; `wake` 10 runs, 2 020 s;
+`level` 5 runs, 966 s; `power` 2 runs, 664 s; `sar_sequence` 5 runs, 588 s; `standby` 295 s; `wl_edge` 194 s;
+`comparator_decide` 147 s; `wl_bias_settle` 96 s; the rest under 40 s. That is 16 779 s in all, and the
+`spec` check took 2 223 s. `.ci/run` on that clean clone, with an empty HOME, took 2 299 s of wall time and
+278 CPU minutes on 8 cores, against an aim of 30 minutes (1 800 s), and ended in SIGNOFF PASS for `column` and
+`comparator` and SIGNOFF OPEN for `imacol`.
+
+The machine ran slower than in earlier runs. The same `level` deck, run alone in plain ngspice, took 238.6 s of
+CPU time just after that CI run against 182.2 s the same morning, while other runs shared the machine. The
+shorter runs of the design notes ("Run length of the sign-off benches") cut the whole-column runs' time points
+by 16 % (13 722 against 16 271 at tt in the 16-row range), `wake` and `power` simulate 24 and 29 % less time,
+and `wl_bias_settle` takes a fifth of its former time. The run before those changes took 14 760 s of runs and
+1 984 s of CI wall time. CI time stays in `signoff/pending` (`ci_time`).
 
 ### Active power by block
 
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
-`active_uw` exactly. Figures from that target on 2026-12-26 in uW, on the design of the Results (extracted
-column and comparator, the logic and the other blocks as schematics) and again with the frame counter clocked
-bit by bit (design notes, "Clock power of the frame counter"):
+`active_uw` exactly. Figures from that target on 2026-12-26 in uW (extracted column and comparator, the logic
+and the other blocks as schematics), before the wordline driver and frame counter changes of the design notes,
+and again with the frame counter clocked bit by bit, before the driver change:
 
 | Block | 16 rows | 8 rows | 16 rows, counter by bit | 8 rows, counter by bit | Plan budget |
 |---|---|---|---|---|---|
@@ -185,7 +193,8 @@ drawn, with resistor loads and a 7.5 uA preamplifier. The drivers, with their ne
 notes). A 55 uA tail leaves 2.84 mV at the strobe against 2.5 mV.
 
 Clocking each counter bit only at the edges where it changes took a further 24.7 and 24.2 uW off the logic's
-branch, and no other branch moved by as much as 1 uW.
+branch, and no other branch moved by as much as 1 uW. With the wordline driver change as well, `power` reads 477.0 and 413.9 uW in
+the sign-off run of the Results. The split was not run on that design.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
