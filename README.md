@@ -106,18 +106,18 @@ the `comparator_offset` runs of the sign-off run of that design on the extracted
 | 16-row full-count swing over rails, mV | 398 to 636 | 244 to 412 | 313 to 545 |
 
 `make mismatch-column` runs the whole column (`counts`) at tt in the 16-row range with two mismatch samples, on the
-extracted column and comparator. On 2026-12-26, before the wordline driver and frame counter changes, it read:
+extracted column and comparator. On 2026-12-26 it read, on the design of the Results and, in brackets, before
+the wordline driver and frame counter changes:
 
 | Run | `count_error` | Smallest decision margin, count | `level_error_count` | Full-count swing, mV |
 |---|---|---|---|---|
-| No mismatch | 0 | 0.17 | 0.16 | 509 |
-| Sample 1 | 1 (six counts read one high) | 0.062 | 0.73 | 475 |
-| Sample 2 | 1 (eleven counts read one high) | 0.0004 | 0.72 | 540 |
+| No mismatch | 0 (0) | 0.19 (0.17) | 0.16 (0.16) | 501 (509) |
+| Sample 1 | 0 (1, six counts one high) | 0.26 (0.062) | 0.41 (0.73) | 479 (475) |
+| Sample 2 | 1, twelve counts one low (1, eleven counts one high) | 0.050 (0.0004) | 0.84 (0.72) | 564 (540) |
 
-Each run took 577 to 601 s of ngspice analysis. Before the wordline kick and comparator load changes the same
-target read a count error of 1 and 2 (twelve counts one low in one sample, one to two high in the other) with
-0.013 and 0.030 count of margin. The errors move most counts of a sample alike, as an offset at the comparator's
-input or between the main bitline and the replica does (`offset_mismatch` in `signoff/pending`).
+Each run of the present design took 801 to 862 s of ngspice analysis. The errors move most counts of a sample
+alike, as an offset at the comparator's input or between the main bitline and the replica does
+(`offset_mismatch` in `signoff/pending`).
 
 ### Crossings
 
@@ -170,20 +170,20 @@ and `wl_bias_settle` takes a fifth of its former time. The run before those chan
 `make power-split` runs the `power` bench once a range at tt with every block of the top level on its own
 supply branch (`benches/power_split.sp`, typed out by `benches/make_power_split.py`); the branches add up to
 `active_uw` exactly. Figures from that target on 2026-12-26 in uW (extracted column and comparator, the logic
-and the other blocks as schematics), before the wordline driver and frame counter changes of the design notes,
-and again with the frame counter clocked bit by bit, before the driver change:
+and the other blocks as schematics), before the wordline driver and frame counter changes of the design notes
+and on the design of the Results (two frames averaged in place of four):
 
-| Block | 16 rows | 8 rows | 16 rows, counter by bit | 8 rows, counter by bit | Plan budget |
+| Block | 16 rows, before | 8 rows, before | 16 rows | 8 rows | Plan budget |
 |---|---|---|---|---|---|
-| Logic | 182.0 | 157.6 | 157.3 | 133.4 | 170 |
-| Follower | 101.9 | 102.5 | 101.4 | 102.3 | 80 |
-| Wordline rail (`wl_bias`) | 63.7 | 56.5 | 63.0 | 56.7 | 30 with the drivers |
-| Wordline and write drivers | 45.2 | 22.6 | 46.0 | 23.0 | |
-| Comparator | 56.0 | 47.6 | 56.1 | 47.8 | 30 |
+| Logic | 182.0 | 157.6 | 156.9 | 133.5 | 170 |
+| Follower | 101.9 | 102.5 | 101.6 | 102.3 | 80 |
+| Wordline rail (`wl_bias`) | 63.7 | 56.5 | 59.9 | 54.7 | 30 with the drivers |
+| Wordline and write drivers | 45.2 | 22.6 | 46.3 | 23.4 | |
+| Comparator | 56.0 | 47.6 | 56.1 | 47.7 | 30 |
 | Bias mirrors, `ibias` pin included | 17.9 | 17.9 | 17.9 | 17.9 | 20 |
-| DAC | 18.4 | 14.7 | 18.8 | 14.8 | 5 |
-| Columns with precharge | 19.6 | 19.2 | 20.3 | 19.5 | 20 |
-| Total | 504.6 | 438.5 | 480.9 | 415.4 | 355 |
+| DAC | 18.4 | 14.7 | 18.7 | 14.8 | 5 |
+| Columns with precharge | 19.6 | 19.2 | 19.3 | 19.3 | 20 |
+| Total | 504.6 | 438.5 | 476.7 | 413.7 | 355 |
 
 The logic's branch includes the charge of the driver and DAC gate inputs, and the rail's includes the
 wordlines' charge. Against the split of 2026-12-25 (478.7 and 427.9 uW) the logic's clock change saved 15 and
@@ -192,9 +192,8 @@ drawn, with resistor loads and a 7.5 uA preamplifier. The drivers, with their ne
 10.5 uW more in the 16-row range, and the columns 6.2 uW more with its wider swing. The follower's 60 uA tail is set by the DAC's settling at ss (design
 notes). A 55 uA tail leaves 2.84 mV at the strobe against 2.5 mV.
 
-Clocking each counter bit only at the edges where it changes took a further 24.7 and 24.2 uW off the logic's
-branch, and no other branch moved by as much as 1 uW. With the wordline driver change as well, `power` reads 477.0 and 413.9 uW in
-the sign-off run of the Results. The split was not run on that design.
+Clocking each counter bit only at the edges where it changes took a further 25.1 and 24.1 uW off the logic's
+branch, and the driver change took 3.8 uW off the rail's in the 16-row range.
 
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part not built yet.
 
