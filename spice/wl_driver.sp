@@ -12,7 +12,7 @@ xoff rd rd_on wr vss vss vdd vdd idle sky130_fd_sc_hd__nor3_1
 
 * Pass the rail through an nfet only, because a PMOS pull-up leaks a written wordline's vdd into the rail at
 * 85 C and couples the rising rd_b onto the rail through the wordline at the end of each read.
-xreadn wl rd_on vwl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.9 V gate drive above the rail, 0.06 ns edge at ss with 20 fF
+xreadn wl rd_on vwl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.9 V of gate drive over the rail, so at ss it ends its edge near threshold (design review)
 xwrite wl wr_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ write pull-up, long because at l=0.15 the 32 leak 1.7 uA in power-down at ff
 xidle wl idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls as fast as the pass device rises, keeps pulse widths equal
 
