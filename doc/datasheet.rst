@@ -42,7 +42,10 @@ logic first writes 1 into every replica row, which takes one frame.
 When ``en`` falls the frame in progress completes and its count is still delivered. The column then powers down:
 the bias, the wordline rail and the follower switch off, the bitlines stay precharged, the ``ibias`` pin sinks
 no current, and the clock is parked inside by one gate at the ``clk`` pin. The clock may keep running. When
-``en`` rises the column wakes and the first correct count follows within 120 ns.
+``en`` rises the column wakes and the first correct count follows within 120 ns. The first count after ``en``
+rises, about 59 ns later, can be wrong although ``valid`` marks it: in ``wake`` of the sign-off run of
+2026-12-26 (commit cc1ef90) it was wrong at ss in both ranges and at sf in the 16-row range, and the second,
+99.5 ns after ``en``, was right at every corner. Discard the first count and use the counts from the second on.
 
 Ports
 -----

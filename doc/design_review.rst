@@ -440,3 +440,9 @@ The rows below are faults that the corner, mismatch and layout work found in the
      - serious
      - None yet. ``sar_sequence`` takes every decision at sf on the transistors.
      - ``signoff/pending`` (``rdy_window_sf``)
+   * - 58
+     - The first count after ``en`` rises carries ``valid`` but was wrong at ss and sf; the documents promised
+       only a correct count within 120 ns.
+     - moderate
+     - The datasheet's Operation section and the README say to discard it.
+     - ``wake`` (``enable_to_count_ns``)
