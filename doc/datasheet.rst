@@ -44,8 +44,9 @@ the bias, the wordline rail and the follower switch off, the bitlines stay prech
 no current, and the clock is parked inside by one gate at the ``clk`` pin. The clock may keep running. When
 ``en`` rises the column wakes and the first correct count follows within 120 ns. The first count after ``en``
 rises, about 59 ns later, can be wrong although ``valid`` marks it: in ``wake`` of the sign-off run of
-2026-12-26 (commit cc1ef90) it was wrong at ss in both ranges and at sf in the 16-row range, and the second,
-99.5 ns after ``en``, was right at every corner. Discard the first count and use the counts from the second on.
+2026-12-26 (commit cc1ef90; extracted column and comparator, the other analog blocks as schematics) it was wrong
+at ss in both ranges and at sf in the 16-row range, and the second, 99.5 ns after ``en``, was right at every
+corner. Discard the first count and use the counts from the second on.
 
 Ports
 -----

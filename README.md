@@ -520,9 +520,10 @@ Inputs are registered at the first edge of a frame, so you present them while `f
 one eight-cycle frame and gives no `valid`. After `rst_n` the logic first writes 1 into every replica row. When
 `en` falls the frame in progress completes, its count is delivered with `valid` for one full cycle, and the
 column then powers down with the clock parked at the pin. The first count after `en` rises, about 59 ns later,
-can be wrong although `valid` marks it: in `wake` of the sign-off run of 2026-12-26 (commit cc1ef90) it was
-wrong at ss in both ranges and at sf in the 16-row range, and the second, 99.5 ns after `en`, was right at every
-corner. Discard the first count and use the counts from the second on.
+can be wrong although `valid` marks it: in `wake` of the sign-off run of 2026-12-26 (commit cc1ef90; extracted
+column and comparator, the other analog blocks as schematics) it was wrong at ss in both ranges and at sf in the
+16-row range, and the second, 99.5 ns after `en`, was right at every corner. Discard the first count and use the
+counts from the second on.
 
 ## Layout of the repository
 
